@@ -1,0 +1,122 @@
+.subckt clkgen vdd vss clk d test tsel p1 p1b p2 p2b p1d p1db sin sinb scm scmb st stb dp dpb dn dnb
+
+* input buffers
+xmi1n ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmi1p ckb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmi2n ck ckb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmi2p ck ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmi3n testb test vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmi3p testb test vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmi4n tselb tsel vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmi4p tselb tsel vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmi5n db d vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmi5p db d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* cross-coupled nor pair, each held off by the other's delayed phase
+xmn1na r1 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn1nb r1 f2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn1pa n1s ckb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn1pb r1 f2 n1s vdd sg13_lv_pmos w=1u l=0.13u
+xmn2na r2 ck vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn2nb r2 f1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn2pa n2s ck vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn2pb r2 f1 n2s vdd sg13_lv_pmos w=1u l=0.13u
+
+* early phases
+xmb1an r1b r1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmb1ap r1b r1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmb1pn p1 r1b vss vss sg13_lv_nmos w=1u l=0.13u
+xmb1pp p1 r1b vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmb1nn p1b r1 vss vss sg13_lv_nmos w=1u l=0.13u
+xmb1np p1b r1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmb2an r2b r2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmb2ap r2b r2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmb2pn p2 r2b vss vss sg13_lv_nmos w=1u l=0.13u
+xmb2pp p2 r2b vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmb2nn p2b r2 vss vss sg13_lv_nmos w=1u l=0.13u
+xmb2np p2b r2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+
+* delay to the bottom-plate phases
+xmd10n e1a r1 vss vss sg13_lv_nmos w=0.3u l=1.5u
+xmd10p e1a r1 vdd vdd sg13_lv_pmos w=0.6u l=1.5u
+xmd11n e1b e1a vss vss sg13_lv_nmos w=0.3u l=1.5u
+xmd11p e1b e1a vdd vdd sg13_lv_pmos w=0.6u l=1.5u
+xmd12n e1c e1b vss vss sg13_lv_nmos w=0.3u l=1.5u
+xmd12p e1c e1b vdd vdd sg13_lv_pmos w=0.6u l=1.5u
+xmd13n e1 e1c vss vss sg13_lv_nmos w=0.3u l=1.5u
+xmd13p e1 e1c vdd vdd sg13_lv_pmos w=0.6u l=1.5u
+xmd20n e2a r2 vss vss sg13_lv_nmos w=0.3u l=1.5u
+xmd20p e2a r2 vdd vdd sg13_lv_pmos w=0.6u l=1.5u
+xmd21n e2b e2a vss vss sg13_lv_nmos w=0.3u l=1.5u
+xmd21p e2b e2a vdd vdd sg13_lv_pmos w=0.6u l=1.5u
+xmd22n e2c e2b vss vss sg13_lv_nmos w=0.3u l=1.5u
+xmd22p e2c e2b vdd vdd sg13_lv_pmos w=0.6u l=1.5u
+xmd23n e2 e2c vss vss sg13_lv_nmos w=0.3u l=1.5u
+xmd23p e2 e2c vdd vdd sg13_lv_pmos w=0.6u l=1.5u
+
+* delayed phases and their gated copies
+xmg1n0 g1s0 vdd vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg1n1 p1db e1 g1s0 vss sg13_lv_nmos w=0.6u l=0.13u
+xmg1p0 p1db e1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg1p1 p1db vdd vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg1in p1d p1db vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg1ip p1d p1db vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg2n0 g2s0 testb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg2n1 sinb e1 g2s0 vss sg13_lv_nmos w=0.6u l=0.13u
+xmg2p0 sinb e1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg2p1 sinb testb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg2in sin sinb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg2ip sin sinb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg3n0 g3s0 tselb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg3n1 g3s1 test g3s0 vss sg13_lv_nmos w=0.6u l=0.13u
+xmg3n2 scmb e1 g3s1 vss sg13_lv_nmos w=0.6u l=0.13u
+xmg3p0 scmb e1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg3p1 scmb test vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg3p2 scmb tselb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg3in scm scmb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg3ip scm scmb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg4n0 g4s0 tsel vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg4n1 g4s1 test g4s0 vss sg13_lv_nmos w=0.6u l=0.13u
+xmg4n2 stb e1 g4s1 vss sg13_lv_nmos w=0.6u l=0.13u
+xmg4p0 stb e1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg4p1 stb test vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg4p2 stb tsel vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg4in st stb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg4ip st stb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg5n0 g5s0 vdd vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg5n1 p2db e2 g5s0 vss sg13_lv_nmos w=0.6u l=0.13u
+xmg5p0 p2db e2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg5p1 p2db vdd vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg5in p2d p2db vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg5ip p2d p2db vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg6n0 g6s0 d vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg6n1 dpb e2 g6s0 vss sg13_lv_nmos w=0.6u l=0.13u
+xmg6p0 dpb e2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg6p1 dpb d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg6in dp dpb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg6ip dp dpb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg7n0 g7s0 db vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg7n1 dnb e2 g7s0 vss sg13_lv_nmos w=0.6u l=0.13u
+xmg7p0 dnb e2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg7p1 dnb db vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg7in dn dnb vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg7ip dn dnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+
+* non-overlap delay, from the delayed phase pins back to the nor pair
+xmf10n f1a p1d vss vss sg13_lv_nmos w=0.3u l=3u
+xmf10p f1a p1d vdd vdd sg13_lv_pmos w=0.6u l=3u
+xmf11n f1b f1a vss vss sg13_lv_nmos w=0.3u l=3u
+xmf11p f1b f1a vdd vdd sg13_lv_pmos w=0.6u l=3u
+xmf12n f1c f1b vss vss sg13_lv_nmos w=0.3u l=3u
+xmf12p f1c f1b vdd vdd sg13_lv_pmos w=0.6u l=3u
+xmf13n f1 f1c vss vss sg13_lv_nmos w=0.3u l=3u
+xmf13p f1 f1c vdd vdd sg13_lv_pmos w=0.6u l=3u
+xmf20n f2a p2d vss vss sg13_lv_nmos w=0.3u l=3u
+xmf20p f2a p2d vdd vdd sg13_lv_pmos w=0.6u l=3u
+xmf21n f2b f2a vss vss sg13_lv_nmos w=0.3u l=3u
+xmf21p f2b f2a vdd vdd sg13_lv_pmos w=0.6u l=3u
+xmf22n f2c f2b vss vss sg13_lv_nmos w=0.3u l=3u
+xmf22p f2c f2b vdd vdd sg13_lv_pmos w=0.6u l=3u
+xmf23n f2 f2c vss vss sg13_lv_nmos w=0.3u l=3u
+xmf23p f2 f2c vdd vdd sg13_lv_pmos w=0.6u l=3u
+.ends

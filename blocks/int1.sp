@@ -1,0 +1,72 @@
+.subckt int1 vdd vss inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm scmb st stb dp dpb dn dnb outp outn
+.include ota1.sp
+.include cmfb.sp
+
+xota vdd vss vgn vgp outp outn ib cmc vbcm ota1
+xcmfb vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b cmfb
+
+* c1: 4 units of 0.5 pf a side, top plate to the virtual ground
+xc1p1 tp bp cap_cmim w=18.2u l=18.2u
+xc1p2 tp bp cap_cmim w=18.2u l=18.2u
+xc1p3 tp bp cap_cmim w=18.2u l=18.2u
+xc1p4 tp bp cap_cmim w=18.2u l=18.2u
+xc1n1 tn bn cap_cmim w=18.2u l=18.2u
+xc1n2 tn bn cap_cmim w=18.2u l=18.2u
+xc1n3 tn bn cap_cmim w=18.2u l=18.2u
+xc1n4 tn bn cap_cmim w=18.2u l=18.2u
+
+* c2: 8 units a side; vgp feeds the ota's inverting input for outp
+xc2p1 vgp outp cap_cmim w=18.2u l=18.2u
+xc2p2 vgp outp cap_cmim w=18.2u l=18.2u
+xc2p3 vgp outp cap_cmim w=18.2u l=18.2u
+xc2p4 vgp outp cap_cmim w=18.2u l=18.2u
+xc2p5 vgp outp cap_cmim w=18.2u l=18.2u
+xc2p6 vgp outp cap_cmim w=18.2u l=18.2u
+xc2p7 vgp outp cap_cmim w=18.2u l=18.2u
+xc2p8 vgp outp cap_cmim w=18.2u l=18.2u
+xc2n1 vgn outn cap_cmim w=18.2u l=18.2u
+xc2n2 vgn outn cap_cmim w=18.2u l=18.2u
+xc2n3 vgn outn cap_cmim w=18.2u l=18.2u
+xc2n4 vgn outn cap_cmim w=18.2u l=18.2u
+xc2n5 vgn outn cap_cmim w=18.2u l=18.2u
+xc2n6 vgn outn cap_cmim w=18.2u l=18.2u
+xc2n7 vgn outn cap_cmim w=18.2u l=18.2u
+xc2n8 vgn outn cap_cmim w=18.2u l=18.2u
+
+* top plates: nmos at ~0.3 v, small for low injection
+xmt1p tp p1 vcmi vss sg13_lv_nmos w=2u l=0.13u
+xmt2p tp p2 vgp vss sg13_lv_nmos w=2u l=0.13u
+xmt1n tn p1 vcmi vss sg13_lv_nmos w=2u l=0.13u
+xmt2n tn p2 vgn vss sg13_lv_nmos w=2u l=0.13u
+
+* bottom plates: transmission gates at vcm +- 0.2 v, sized for ron at vcm, 1.08 v, ss_cold
+xmsinpn bp sin inp vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmsinpp bp sinb inp vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmsinnn bn sin inn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmsinnp bn sinb inn vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmscmpn bp scm vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmscmpp bp scmb vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmscmnn bn scm vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmscmnp bn scmb vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmstpn bp st tinp vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmstpp bp stb tinp vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xmstnn bn st tinn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmstnp bn stb tinn vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* dac: dp takes the inp side to vrefp, dn the reverse
+xmdppn bp dp vrefp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmdppp bp dpb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmdpnn bn dp vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmdpnp bn dpb vrefn vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmdnpn bp dn vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmdnpp bp dnb vrefn vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmdnnn bn dn vrefp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmdnnp bn dnb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=4
+
+* estimated wire loads
+xcpvgp vgp vss cparasitic c=20f
+xcpvgn vgn vss cparasitic c=20f
+xcpoutp outp vss cparasitic c=20f
+xcpoutn outn vss cparasitic c=20f
+xcpbp bp vss cparasitic c=20f
+xcpbn bn vss cparasitic c=20f
+.ends

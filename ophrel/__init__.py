@@ -1,0 +1,1 @@
+"""Measurements that the Ophrel benches make outside ngspice."""
