@@ -1,8 +1,15 @@
-.subckt int1 vdd vss inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm scmb st stb dp dpb dn dnb outp outn
 .include ota1.sp
 .include cmfb.sp
 
+.subckt int1 vdd vss inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm scmb st stb dp dpb dn dnb outp outn
 xota vdd vss vgn vgp outp outn ib cmc vbcm ota1
+xnet vdd vss inp inn tinp tinn vcm vrefp vrefn vcmi p1 p1b p2 p2b sin sinb scm scmb st stb dp dpb dn dnb
++ outp outn vgp vgn cmc vbcm int1net
+.ends
+
+* the network around ota1: the stability bench opens the loop between the two
+.subckt int1net vdd vss inp inn tinp tinn vcm vrefp vrefn vcmi p1 p1b p2 p2b sin sinb scm scmb st stb dp dpb dn dnb
++ outp outn vgp vgn cmc vbcm
 xcmfb vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b cmfb
 
 * c1: 4 units of 0.5 pf a side, top plate to the virtual ground
