@@ -33,25 +33,25 @@ while trun < 2
   let tend = tran.time[length(tran.time) - 1]
   let t90 = 0.9 * tr
   let ifin = -1
-  let ilo = -1
-  let ihi = -1
   let tstart = tend - 5u
   meas tran ifin avg i(vm1) from=$&tstart to=$&tend
-  if ifin <= 0
-    let fail = 1
+  * a bias left in its zero-current state has not started: it prints the whole run after the
+  * supply's 90% point, a lower bound of its start time, and fails the row (2 ua is 40% of ib1)
+  let dead = ifin lt 2e-6
+  if dead
+    echo "note: ib1 is below 2 uA at the end of the run: the bias has not started"
+    let tlast = tend
+  else
+    * last sample outside the 5% band; a current that never leaves it from below or above
+    * would make a crossing measure fail, so the band test is done on the vector
+    let outside = abs(i(vm1) - ifin) gt 0.05 * ifin
+    let tlast = vecmax(outside * tran.time)
+    if tlast >= tend - 5u
+      echo "error: the current has not settled at the end of the run"
+      let fail = 1
+    end
   end
-  let lo = 0.95 * ifin
-  let hi = 1.05 * ifin
-  meas tran ilo when i(vm1)=$&lo cross=last
-  meas tran ihi when i(vm1)=$&hi cross=last
-  if ilo < 0
-    let fail = 1
-  end
-  let tset = ilo
-  if ihi > tset
-    let tset = ihi
-  end
-  let tset = tset - t90
+  let tset = tlast - t90
   if tset < 0
     let tset = 0
   end
@@ -62,13 +62,13 @@ while trun < 2
     meas tran ib2f avg i(vm2) from=$&tstart to=$&tend
     meas tran vcmif avg v(vcmi) from=$&tstart to=$&tend
     meas tran ibias avg i(vdd) from=$&tstart to=$&tend
-    if ib2f <= 0
+    if (ib2f <= 0) & (dead = 0)
       let fail = 1
     end
-    if vcmif <= 0
+    if (vcmif <= 0) & (dead = 0)
       let fail = 1
     end
-    if ibias >= 0
+    if (ibias >= 0) & (dead = 0)
       let fail = 1
     end
     let tfast = tset * 1e6
@@ -95,7 +95,7 @@ let tfast = $tfast
 let tslow = $tslow
 let ib1f = $ib1f
 let ib1s = $ib1s
-if abs(ib1s - ib1f) > 0.02 * ib1f
+if (abs(ib1s - ib1f) > 0.02 * ib1f) & (ib1f > 2)
   echo "error: ib1 differs between ramps"
   let fail = 1
 end

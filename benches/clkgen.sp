@@ -16,59 +16,54 @@ vclk clks 0 pulse(0 {vdd} {t0} 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 50
 
 * clocks 0-1 test=tsel=d=0; clock n = k+2 takes test=k/4, tsel=(k/2)%2, d=k%2
-* test and tsel change in mid phase 2, d 100 ns into phase 1 (as the comparator does)
+* test and tsel change in mid phase 2; d changes 20 ns after clk rises, as the comparator
+* decides just after p1 rises, while p2d must already be low
 vtest tests 0 pwl(0 0 {t0+5.75*tclk} 0 {t0+5.75*tclk+2n} {vdd})
 vtsel tsels 0 pwl(0 0 {t0+3.75*tclk} 0 {t0+3.75*tclk+2n} {vdd} {t0+5.75*tclk} {vdd} {t0+5.75*tclk+2n} 0
 + {t0+7.75*tclk} 0 {t0+7.75*tclk+2n} {vdd})
-vd ds 0 pwl(0 0 {t0+3*tclk+100n} 0 {t0+3*tclk+102n} {vdd} {t0+4*tclk+100n} {vdd} {t0+4*tclk+102n} 0
-+ {t0+5*tclk+100n} 0 {t0+5*tclk+102n} {vdd} {t0+6*tclk+100n} {vdd} {t0+6*tclk+102n} 0
-+ {t0+7*tclk+100n} 0 {t0+7*tclk+102n} {vdd} {t0+8*tclk+100n} {vdd} {t0+8*tclk+102n} 0
-+ {t0+9*tclk+100n} 0 {t0+9*tclk+102n} {vdd})
+vd ds 0 pwl(0 0 {t0+3*tclk+20n} 0 {t0+3*tclk+22n} {vdd} {t0+4*tclk+20n} {vdd} {t0+4*tclk+22n} 0
++ {t0+5*tclk+20n} 0 {t0+5*tclk+22n} {vdd} {t0+6*tclk+20n} {vdd} {t0+6*tclk+22n} 0
++ {t0+7*tclk+20n} 0 {t0+7*tclk+22n} {vdd} {t0+8*tclk+20n} {vdd} {t0+8*tclk+22n} 0
++ {t0+9*tclk+20n} 0 {t0+9*tclk+22n} {vdd})
 rtest tests test 1k
 rtsel tsels tsel 1k
 rd ds d 1k
 
 xdut vdd 0 clk d test tsel p1 p1b p2 p2b p1d p1db sin sinb scm scmb st stb dp dpb dn dnb clkgen
 
-* p1, p2: int1 top plates (4 x 2u), int2 top plates (4 x 1u), two cmfb (8 x 0.5u)
+* p1: top plates of int1 (2 x 2u) and int2 (2 x 1u), both cmfb (8 x 0.5u)
 xl1a vcmi p1 vcmi 0 sg13_lv_nmos w=2u l=0.13u
 xl1b vcmi p1 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xl1c vcmi p1 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xl1d vcmi p1 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xl1e vcmi p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xl1f vcmi p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xl1g vcmi p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xl1h vcmi p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
+xl1c vcmi p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
+xl1d vcmi p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
+xl1e vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xl1f vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xl1g vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xl1h vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 xl1i vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 xl1j vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 xl1k vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 xl1l vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-xl1m vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-xl1n vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-xl1o vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-xl1p vcm p1 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 * p1 also strobes the comparator: tail and four reset devices
 xl1q 0 p1 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xl1r vddl p1 vddl vddl sg13_lv_pmos w=0.5u l=0.13u
 xl1s vddl p1 vddl vddl sg13_lv_pmos w=0.5u l=0.13u
 xl1t vddl p1 vddl vddl sg13_lv_pmos w=0.5u l=0.13u
 xl1u vddl p1 vddl vddl sg13_lv_pmos w=0.5u l=0.13u
+
+* p2: the same switches of the other phase
 xl2a vcmi p2 vcmi 0 sg13_lv_nmos w=2u l=0.13u
 xl2b vcmi p2 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xl2c vcmi p2 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xl2d vcmi p2 vcmi 0 sg13_lv_nmos w=2u l=0.13u
-xl2e vcmi p2 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xl2f vcmi p2 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xl2g vcmi p2 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xl2h vcmi p2 vcmi 0 sg13_lv_nmos w=1u l=0.13u
+xl2c vcmi p2 vcmi 0 sg13_lv_nmos w=1u l=0.13u
+xl2d vcmi p2 vcmi 0 sg13_lv_nmos w=1u l=0.13u
+xl2e vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xl2f vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xl2g vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+xl2h vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 xl2i vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 xl2j vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 xl2k vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 xl2l vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-xl2m vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-xl2n vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-xl2o vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-xl2p vcm p2 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * p1b, p2b: the cmfb transmission gates (4 x 1u pmos)
 xl3a vcm p1b vcm vddl sg13_lv_pmos w=1u l=0.13u
@@ -135,39 +130,42 @@ xw13 dp 0 cparasitic c=40f
 xw14 dpb 0 cparasitic c=40f
 xw15 dn 0 cparasitic c=40f
 xw16 dnb 0 cparasitic c=40f
+* d: the comparator's output wire
+xw17 d 0 cparasitic c=15f
 
 .options method=gear reltol=1e-4
+.csparam tclk={tclk}
+.csparam t0={t0}
+.csparam tstop={t0+10.3*tclk}
 .control
 save v(clk) v(d) v(test) v(tsel) v(vdd) i(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db)
 + v(sin) v(sinb) v(scm) v(scmb) v(st) v(stb) v(dp) v(dpb) v(dn) v(dnb)
-tran 0.1n 21.7u
-let tclk = 1953.125e-9
-let t0 = 2e-6
+tran 0.1n $&tstop 0 1n
 let vsup = -1
 meas tran vsup find v(vdd) at=1.9u
-if vsup < 1
-  echo "error: supply not up"
+if vsup < 0.9
+  echo "clkgen: supply not up"
   quit 1
 end
 let vh = vsup/2
 let v10 = 0.1*vsup
 let v90 = 0.9*vsup
 
-* clock n (1-9): a = start, m = mid phase 1 (phase 2 starts near m + tclk/4)
-* gap: strict, from the last switch of one family off (true falls or complement rises)
-* to the first of the other on (p2 rises or p2b falls); early: p1 to p1d, sin/scm/st,
-* p2 to dp/dn, the one nearest a bound of 3-8 ns
+* clock n (1-9) starts when clk rises at ta; tm and tq are mid phase 1 and mid phase 2; g1 is
+* the sampling phase and g2 the dac phase that clock n should switch on.
+* gap: from the last switch of one phase off (a true phase falling or its complement rising)
+* to the first switch of the other phase on; early: p1 to p1d and g1, p2 to g2, 50% to 50%
 let gmin = 1
 let gmax = 0
 let emin = 1
 let emax = 0
-let ework = 0
 let edge = 0
 let bad = 0
 let n = 1
 while n < 10
   let ta = t0 + n*tclk
   let tm = ta + tclk/4
+  let th = ta + tclk/2
   let tq = ta + 3*tclk/4
   let te = ta + tclk
   let k = n - 2
@@ -177,109 +175,155 @@ while n < 10
   let xtest = floor(k/4)
   let xtsel = floor(k/2) - 2*floor(k/4)
   let xd = k - 2*floor(k/2)
-  if xtest = 0
-    set g1 = sin
-  else
-    if xtsel = 0
-      set g1 = scm
-    else
+  set g1 = sin
+  set g1b = sinb
+  if xtest > 0
+    set g1 = scm
+    set g1b = scmb
+    if xtsel > 0
       set g1 = st
+      set g1b = stb
     end
   end
-  if xd = 1
+  set g2 = dn
+  set g2b = dnb
+  if xd > 0
     set g2 = dp
-  else
-    set g2 = dn
+    set g2b = dpb
   end
 
-* off and on edges of this clock
-  foreach name p1 p1d $g1 p2 $g2
+* a gated phase that is not on where it should be is counted under gating below; its edges
+* are then left out here, and p1d or p2 stands in for it
+  let l1 = -1
+  let l1b = 2
+  let l2 = -1
+  let l2b = 2
+  meas tran l1 find v($g1) at=$&tm
+  meas tran l1b find v($g1b) at=$&tm
+  meas tran l2 find v($g2) at=$&tq
+  meas tran l2b find v($g2b) at=$&tq
+  if (l1 < v90) | (l1b > v10)
+    set g1 = p1d
+    set g1b = p1db
+  end
+  let real2 = 1
+  if (l2 < v90) | (l2b > v10)
+    set g2 = p2
+    set g2b = p2b
+    let real2 = 0
+  end
+
+* phase 1 off, phase 2 on
+  let off1 = 0
+  foreach name p1 p1d $g1
     let tx = -1
-    let ty = -1
     meas tran tx when v($name)=$&vh fall=1 td=$&tm
-    meas tran ty when v({$name}b)=$&vh rise=1 td=$&tm
-    if (tx < 0) | (ty < 0)
-      echo "error: clock $&n, $name not off"
-      quit 1
-    end
-    let f_$name = tx
-    if ty > tx
-      let f_$name = ty
+    if tx > off1
+      let off1 = tx
     end
   end
-  foreach name p2 p1
+  foreach name p1b p1db $g1b
     let tx = -1
-    let ty = -1
     meas tran tx when v($name)=$&vh rise=1 td=$&tm
-    meas tran ty when v({$name}b)=$&vh fall=1 td=$&tm
-    if (tx < 0) | (ty < 0)
-      echo "error: clock $&n, $name not on"
-      quit 1
-    end
-    let o_$name = tx
-    if ty < tx
-      let o_$name = ty
+    if tx > off1
+      let off1 = tx
     end
   end
-  let off1 = f_p1
-  if f_p1d > off1
-    let off1 = f_p1d
+  let tx = -1
+  let ty = -1
+  meas tran tx when v(p2)=$&vh rise=1 td=$&tm
+  meas tran ty when v(p2b)=$&vh fall=1 td=$&tm
+  let on2 = tx
+  if ty < on2
+    let on2 = ty
   end
-  let fg = f_{$g1}
-  if fg > off1
-    let off1 = fg
+
+* phase 2 off, phase 1 of the next clock on
+  let off2 = 0
+  foreach name p2 $g2
+    let tx = -1
+    meas tran tx when v($name)=$&vh fall=1 td=$&tq
+    if tx > off2
+      let off2 = tx
+    end
   end
-  let off2 = f_p2
-  let fg = f_{$g2}
-  if fg > off2
-    let off2 = fg
+  foreach name p2b $g2b
+    let tx = -1
+    meas tran tx when v($name)=$&vh rise=1 td=$&tq
+    if tx > off2
+      let off2 = tx
+    end
   end
-  let gap1 = o_p2 - off1
-  let gap2 = o_p1 - off2
-  if (gap1 > tclk/4) | (gap2 > tclk/4) | (o_p1 < off2)
-    echo "error: clock $&n, edges out of order"
+  let tx = -1
+  let ty = -1
+  meas tran tx when v(p1)=$&vh rise=1 td=$&tq
+  meas tran ty when v(p1b)=$&vh fall=1 td=$&tq
+  let on1 = tx
+  if ty < on1
+    let on1 = ty
+  end
+  if (off1 < tm) | (on2 < tm) | (off1 > tq) | (on2 > tq) | (off2 < tq) | (on1 < tq) | (on1 > te + tclk/4)
+    echo "clkgen: clock $&n, phase edges out of place"
     quit 1
   end
-  foreach gv $&gap1 $&gap2
-    if $gv < gmin
-      let gmin = $gv
-    end
-    if $gv > gmax
-      let gmax = $gv
-    end
+  let gap1 = on2 - off1
+  let gap2 = on1 - off2
+  let gap1_ns = gap1*1e9
+  let gap2_ns = gap2*1e9
+  echo "clock $&n ($g1, $g2): gap 1 to 2 $&gap1_ns ns, gap 2 to 1 $&gap2_ns ns"
+  if gap1 < gmin
+    let gmin = gap1
+  end
+  if gap2 < gmin
+    let gmin = gap2
+  end
+  if gap1 > gmax
+    let gmax = gap1
+  end
+  if gap2 > gmax
+    let gmax = gap2
   end
 
-* early: true phases only, 50% to 50%
+* early: the sampling phases against p1, the dac phase against p2
   let tp1 = -1
   let tp2 = -1
   meas tran tp1 when v(p1)=$&vh fall=1 td=$&tm
-  meas tran tp2 when v(p2)=$&vh fall=1 td=$&tm
-  let tx = -1
-  meas tran tx when v(p1d)=$&vh fall=1 td=$&tm
-  let ea = tx - tp1
-  let tx = -1
-  meas tran tx when v($g1)=$&vh fall=1 td=$&tm
-  let eb = tx - tp1
-  let tx = -1
-  meas tran tx when v($g2)=$&vh fall=1 td=$&tm
-  let ec = tx - tp2
-  foreach ev $&ea $&eb $&ec
-    if $ev < emin
-      let emin = $ev
+  meas tran tp2 when v(p2)=$&vh fall=1 td=$&tq
+  foreach name p1d $g1
+    let tx = -1
+    meas tran tx when v($name)=$&vh fall=1 td=$&tm
+    let ev = tx - tp1
+    if ev < emin
+      let emin = ev
     end
-    if $ev > emax
-      let emax = $ev
+    if ev > emax
+      let emax = ev
     end
   end
+  let tx = -1
+  meas tran tx when v($g2)=$&vh fall=1 td=$&tq
+  let ev = tx - tp2
+  if (real2 > 0) & (ev < emin)
+    let emin = ev
+  end
+  if (real2 > 0) & (ev > emax)
+    let emax = ev
+  end
 
-* 10-90% edges of every phase active in this clock, both ways
-  foreach name p1 p1b p2 p2b p1d p1db $g1 {$g1}b $g2 {$g2}b
+* 10-90% edges of every output that switches in this clock (the dac phase's from mid clock)
+  let i = 0
+  foreach name p1 p1b p2 p2b p1d p1db $g1 $g1b $g2 $g2b
+    let i = i + 1
+    let tx = ta
+    if i > 8
+      let tx = th
+    end
     let tr = -1
     let tf = -1
-    meas tran tr trig v($name) val=$&v10 rise=1 td=$&ta targ v($name) val=$&v90 rise=1 td=$&ta
-    meas tran tf trig v($name) val=$&v90 fall=1 td=$&ta targ v($name) val=$&v10 fall=1 td=$&ta
+    meas tran tr trig v($name) val=$&v10 rise=1 td=$&tx targ v($name) val=$&v90 rise=1 td=$&tx
+    meas tran tf trig v($name) val=$&v90 fall=1 td=$&tx targ v($name) val=$&v10 fall=1 td=$&tx
     if (tr <= 0) | (tf <= 0) | (tr > 50e-9) | (tf > 50e-9)
-      echo "error: clock $&n, edge of $name not measured"
+      echo "clkgen: clock $&n, edge of $name not measured"
       quit 1
     end
     if tr > edge
@@ -290,49 +334,69 @@ while n < 10
     end
   end
 
-* gating: levels mid phase 1 and mid phase 2 of clocks 2-9
+* gating, clocks 2-9: levels mid phase, and no runt while a phase must stay off
+* (sampling phases from p2 rising to the next p1 rising, dac phases from p1 rising to p2 rising)
   if n > 1
+    let tp1r = -1
+    meas tran tp1r when v(p1)=$&vh rise=1 td=$&ta
     let ex_sin = 1 - xtest
     let ex_scm = xtest*(1 - xtsel)
     let ex_st = xtest*xtsel
-    foreach name sin scm st
-      let lv = -1
-      let lvb = -1
-      meas tran lv find v($name) at=$&tm
-      meas tran lvb find v({$name}b) at=$&tm
-      let ex = ex_{$name}
-      if (abs(lv - vsup*ex) > v10) | (abs(lvb - vsup*(1 - ex)) > v10)
-        let bad = bad + 1
-        echo "gating: $name wrong in phase 1, test $&xtest tsel $&xtsel"
-      end
-      let lv = -1
-      let lvb = -1
-      meas tran lv find v($name) at=$&tq
-      meas tran lvb find v({$name}b) at=$&tq
-      if (lv > v10) | (lvb < v90)
-        let bad = bad + 1
-        echo "gating: $name on in phase 2, test $&xtest tsel $&xtsel"
-      end
-    end
     let ex_dp = xd
     let ex_dn = 1 - xd
-    foreach name dp dn
+    let ex_sinb = 1 - ex_sin
+    let ex_scmb = 1 - ex_scm
+    let ex_stb = 1 - ex_st
+    let ex_dpb = 1 - ex_dp
+    let ex_dnb = 1 - ex_dn
+    foreach name sin sinb scm scmb st stb
       let lv = -1
-      let lvb = -1
-      meas tran lv find v($name) at=$&tq
-      meas tran lvb find v({$name}b) at=$&tq
-      let ex = ex_{$name}
-      if (abs(lv - vsup*ex) > v10) | (abs(lvb - vsup*(1 - ex)) > v10)
-        let bad = bad + 1
-        echo "gating: $name wrong in phase 2, d $&xd"
-      end
-      let lv = -1
-      let lvb = -1
       meas tran lv find v($name) at=$&tm
-      meas tran lvb find v({$name}b) at=$&tm
-      if (lv > v10) | (lvb < v90)
+      let ex = ex_$name
+      if abs(lv - vsup*ex) > v10
         let bad = bad + 1
-        echo "gating: $name on in phase 1, d $&xd"
+        echo "gating: clock $&n, $name wrong in phase 1 (test $&xtest tsel $&xtsel)"
+      end
+    end
+    foreach name dp dpb dn dnb
+      let lv = -1
+      meas tran lv find v($name) at=$&tq
+      let ex = ex_$name
+      if abs(lv - vsup*ex) > v10
+        let bad = bad + 1
+        echo "gating: clock $&n, $name wrong in phase 2 (d $&xd)"
+      end
+    end
+    foreach name sin scm st p1d
+      let mx = 2
+      meas tran mx max v($name) from=$&on2 to=$&on1
+      if mx > v10
+        let bad = bad + 1
+        echo "gating: clock $&n, $name not off in phase 2 (peak $&mx V)"
+      end
+    end
+    foreach name sinb scmb stb p1db
+      let mn = -1
+      meas tran mn min v($name) from=$&on2 to=$&on1
+      if mn < v90
+        let bad = bad + 1
+        echo "gating: clock $&n, $name not off in phase 2 (dip $&mn V)"
+      end
+    end
+    foreach name dp dn
+      let mx = 2
+      meas tran mx max v($name) from=$&tp1r to=$&on2
+      if mx > v10
+        let bad = bad + 1
+        echo "gating: clock $&n, $name not off in phase 1 (peak $&mx V)"
+      end
+    end
+    foreach name dpb dnb
+      let mn = -1
+      meas tran mn min v($name) from=$&tp1r to=$&on2
+      if mn < v90
+        let bad = bad + 1
+        echo "gating: clock $&n, $name not off in phase 1 (dip $&mn V)"
       end
     end
   end
@@ -345,7 +409,7 @@ let tb = t0 + 10*tclk
 let iavg = 1
 meas tran iavg avg i(vdd) from=$&ta to=$&tb
 if iavg > 0
-  echo "error: supply current not measured"
+  echo "clkgen: supply current not measured"
   quit 1
 end
 
@@ -368,5 +432,6 @@ echo "early_max_ns = $&early_max_ns"
 echo "edge_ns = $&edge_ns"
 echo "i_ua = $&i_ua"
 echo "gating_ok = $&gating_ok"
+quit 0
 .endc
 .end

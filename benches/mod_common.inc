@@ -31,14 +31,16 @@ xdut vdd 0 inp inn tinp tinn vrefp vrefn vcm clk test tsel dout sdm
 * logic input and wire on dout
 xload dout 0 cparasitic c=50f
 
-.options method=gear
+* gear integration; 1 gohm from every node to ground (1 na/v, under 1 mv on a held 2 pf node in a
+* clock) and a stricter pivot choice keep newton converging through the latch edges
+.options method=gear rshunt=1e9 pivrel=1e-2
 .csparam tstop={tstart + nclk*tclk + 50n}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(clk) v(dout) v(vdd) i(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
-tran 2n $&tstop 0 20n
+tran 2n $&tstop 0 100n
 let clk = v(clk)
 let dout = v(dout)
 let vsup = v(vdd)

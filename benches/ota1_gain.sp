@@ -70,9 +70,13 @@ xwp u1p 0 cparasitic c=20f
 xwn u1n 0 cparasitic c=20f
 
 * op holding (review R3): the virtual grounds and cmc see only capacitors and gates when held.
-* each is tied through a noiseless 1 Tohm to its transient level, referred to the outputs by a
+* each is tied through a noiseless resistor to its transient level, referred to the outputs by a
 * battery so that OTA1's own offset cannot drive it to a rail: vg = out + (vg - out)tran and
-* cmc = mean(out) + (cmc - mean(out))tran, the DC law of the clocked integrator and CMFB
+* cmc = mean(out) + (cmc - mean(out))tran, the DC law of the clocked integrator and CMFB.
+* 1 Tohm in the transient; for op and ac 100 Mohm (1 Gohm for the output-sensing pair, which
+* would otherwise load the outputs): the pair's gate leakage (~0.1-0.3 nA a side, most at ff_hot)
+* moves a teraohm hold by volts and lands op on the rail solution. a first op measures what the
+* leakage still moves each held node and the batteries take it out before the op that is checked
 vbgp hgp u1p 0
 rhgp hgp xdut.vgp 1e12 noisy=0
 vbgn hgn u1n 0
@@ -117,13 +121,29 @@ let b_c = tr_cmc - (tr_op + tr_on)/2
 alter vbgp dc = b_gp
 alter vbgn dc = b_gn
 alter vbc dc = b_c
+alter rhgp = 1e8
+alter rhgn = 1e8
+alter rmp = 1e9
+alter rmn = 1e9
+alter rhc = 1e8
 set s_op = "$&tr_op"
 set s_on = "$&tr_on"
 set s_gp = "$&tr_gp"
 set s_gn = "$&tr_gn"
 set s_cmc = "$&tr_cmc"
+set s_bgp = "$&b_gp"
+set s_bgn = "$&b_gn"
+set s_bc = "$&b_c"
 
-* held phase 2: operating point against the transient
+* held phase 2: operating point against the transient; one leakage correction of the holds
+op
+* the leakage's shift of a hold is the held node's error less that of the node its battery sits on
+let b = $s_bgp - (v(xdut.vgp) - $s_gp) + (v(u1p) - $s_op)
+alter vbgp dc = b
+let b = $s_bgn - (v(xdut.vgn) - $s_gn) + (v(u1n) - $s_on)
+alter vbgn dc = b
+let b = $s_bc - (v(xdut.cmc) - $s_cmc) + ((v(u1p) + v(u1n))/2 - ($s_op + $s_on)/2)
+alter vbc dc = b
 op
 let d1 = abs(v(u1p) - $s_op)
 let d2 = abs(v(u1n) - $s_on)

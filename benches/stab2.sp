@@ -179,11 +179,24 @@ set ct1 = "$&ct1"
 set ct2 = "$&ct2"
 set oct = "$&oct"
 
-* cmc hold level: twice the clocked cmc less vcm
+* cmc hold level: twice the clocked cmc less vcm, then trimmed by the output common mode's error.
+* the cmc switches' junction leakage (tens of pA hot) drops across the 2.5 Gohm hold, and the
+* CMFB's gain turns that into 0.1 V at the outputs; a step of vh moves the outputs by about -1:1
 let vhx = 2 * $ct2 - $&vcm_v
-alter vh1 dc = $&vhx
-alter vh2 dc = $&vhx
+set s_vh1 = "$&vhx"
+set s_vh2 = "$&vhx"
 save all
+repeat 3
+  alter vh1 dc = $s_vh1
+  alter vh2 dc = $s_vh2
+  op
+  let vhn1 = $s_vh1 + (v(o1p) + v(o1n)) / 2 - $oct
+  let vhn2 = $s_vh2 + (v(o2p) + v(o2n)) / 2 - $oct
+  set s_vh1 = "$&vhn1"
+  set s_vh2 = "$&vhn2"
+end
+alter vh1 dc = $s_vh1
+alter vh2 dc = $s_vh2
 op
 let va1p = v(g1p)
 let va1n = v(g1n)

@@ -1,8 +1,8 @@
 .subckt clkgen vdd vss clk d test tsel p1 p1b p2 p2b p1d p1db sin sinb scm scmb st stb dp dpb dn dnb
 
-* input buffers
+* input buffers, minimum size
 xmi1n ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmi1p ckb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmi1p ckb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u  $ twice the nmos, for equal edges
 xmi2n ck ckb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmi2p ck ckb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmi3n testb test vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -15,7 +15,7 @@ xmi5p db d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * cross-coupled nor pair, each held off by the other's delayed phase
 xmn1na r1 ckb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmn1nb r1 f2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmn1pa n1s ckb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn1pa n1s ckb vdd vdd sg13_lv_pmos w=1u l=0.13u  $ two in series: wider than the pull-downs
 xmn1pb r1 f2 n1s vdd sg13_lv_pmos w=1u l=0.13u
 xmn2na r2 ck vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmn2nb r2 f1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -24,9 +24,9 @@ xmn2pb r2 f1 n2s vdd sg13_lv_pmos w=1u l=0.13u
 
 * early phases
 xmb1an r1b r1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmb1ap r1b r1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmb1ap r1b r1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ taper of about 2 to the output stage
 xmb1pn p1 r1b vss vss sg13_lv_nmos w=1u l=0.13u
-xmb1pp p1 r1b vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xmb1pp p1 r1b vdd vdd sg13_lv_pmos w=2.5u l=0.13u  $ about 150 ff of switch gates and wire in 1 ns
 xmb1nn p1b r1 vss vss sg13_lv_nmos w=1u l=0.13u
 xmb1np p1b r1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
 xmb2an r2b r2 vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -36,8 +36,8 @@ xmb2pp p2 r2b vdd vdd sg13_lv_pmos w=2.5u l=0.13u
 xmb2nn p2b r2 vss vss sg13_lv_nmos w=1u l=0.13u
 xmb2np p2b r2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u
 
-* delay to the bottom-plate phases
-xmd10n e1a r1 vss vss sg13_lv_nmos w=0.3u l=1.5u
+* delay to the bottom-plate phases: four slow inverters set the early switch to 4-5 ns
+xmd10n e1a r1 vss vss sg13_lv_nmos w=0.3u l=1.5u  $ long channel sets the delay, not the load
 xmd10p e1a r1 vdd vdd sg13_lv_pmos w=0.6u l=1.5u
 xmd11n e1b e1a vss vss sg13_lv_nmos w=0.3u l=1.5u
 xmd11p e1b e1a vdd vdd sg13_lv_pmos w=0.6u l=1.5u
@@ -55,7 +55,7 @@ xmd23n e2 e2c vss vss sg13_lv_nmos w=0.3u l=1.5u
 xmd23p e2 e2c vdd vdd sg13_lv_pmos w=0.6u l=1.5u
 
 * delayed phases and their gated copies
-xmg1n0 g1s0 vdd vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmg1n0 g1s0 vdd vss vss sg13_lv_nmos w=0.6u l=0.13u  $ tied on: p1d takes the same gate delay as sin, scm, st
 xmg1n1 p1db e1 g1s0 vss sg13_lv_nmos w=0.6u l=0.13u
 xmg1p0 p1db e1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmg1p1 p1db vdd vdd vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -91,7 +91,7 @@ xmg5in p2d p2db vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmg5ip p2d p2db vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmg6n0 g6s0 d vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmg6n1 dpb e2 g6s0 vss sg13_lv_nmos w=0.6u l=0.13u
-xmg6p0 dpb e2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmg6p0 dpb e2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  $ one size for all gates: the dac gates, about 100 ff, in 1 ns
 xmg6p1 dpb d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmg6in dp dpb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmg6ip dp dpb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -102,8 +102,8 @@ xmg7p1 dnb db vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmg7in dn dnb vss vss sg13_lv_nmos w=0.6u l=0.13u
 xmg7ip dn dnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 
-* non-overlap delay, from the delayed phase pins back to the nor pair
-xmf10n f1a p1d vss vss sg13_lv_nmos w=0.3u l=3u
+* non-overlap delay, from the delayed phase pins back to the nor pair: a 13-16 ns gap
+xmf10n f1a p1d vss vss sg13_lv_nmos w=0.3u l=3u  $ long channel: a few ns a stage at every corner
 xmf10p f1a p1d vdd vdd sg13_lv_pmos w=0.6u l=3u
 xmf11n f1b f1a vss vss sg13_lv_nmos w=0.3u l=3u
 xmf11p f1b f1a vdd vdd sg13_lv_pmos w=0.6u l=3u

@@ -46,28 +46,29 @@ xmt2p tp p2 vgp vss sg13_lv_nmos w=2u l=0.13u
 xmt1n tn p1 vcmi vss sg13_lv_nmos w=2u l=0.13u
 xmt2n tn p2 vgn vss sg13_lv_nmos w=2u l=0.13u
 
-* bottom plates: transmission gates at vcm +- 0.2 v, sized for ron at vcm, 1.08 v, ss_cold
-xmsinpn bp sin inp vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmsinpp bp sinb inp vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmsinnn bn sin inn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmsinnp bn sinb inn vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmscmpn bp scm vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmscmpp bp scmb vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmscmnn bn scm vcm vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmscmnp bn scmb vcm vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmstpn bp st tinp vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmstpp bp stb tinp vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmstnn bn st tinn vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmstnp bn stb tinn vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* bottom plates: transmission gates at vcm +- 0.2 v, sized for ron at vcm, 1.08 v, ss_cold:
+* sampling gates <= 20 kohm (~14k), dac gates <= 5 kohm (~4.5k); 2u/4u and 4u/8u gave 23k and 11k
+xmsinpn bp sin inp vss sg13_lv_nmos w=4u l=0.13u ng=4
+xmsinpp bp sinb inp vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmsinnn bn sin inn vss sg13_lv_nmos w=4u l=0.13u ng=4
+xmsinnp bn sinb inn vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmscmpn bp scm vcm vss sg13_lv_nmos w=4u l=0.13u ng=4
+xmscmpp bp scmb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmscmnn bn scm vcm vss sg13_lv_nmos w=4u l=0.13u ng=4
+xmscmnp bn scmb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmstpn bp st tinp vss sg13_lv_nmos w=4u l=0.13u ng=4
+xmstpp bp stb tinp vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmstnn bn st tinn vss sg13_lv_nmos w=4u l=0.13u ng=4
+xmstnp bn stb tinn vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * dac: dp takes the inp side to vrefp, dn the reverse
-xmdppn bp dp vrefp vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmdppp bp dpb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xmdpnn bn dp vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmdpnp bn dpb vrefn vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xmdnpn bp dn vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmdnpp bp dnb vrefn vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xmdnnn bn dn vrefp vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmdnnp bn dnb vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xmdppn bp dp vrefp vss sg13_lv_nmos w=10u l=0.13u ng=5
+xmdppp bp dpb vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=10
+xmdpnn bn dp vrefn vss sg13_lv_nmos w=10u l=0.13u ng=5
+xmdpnp bn dpb vrefn vdd sg13_lv_pmos w=20u l=0.13u ng=10
+xmdnpn bp dn vrefn vss sg13_lv_nmos w=10u l=0.13u ng=5
+xmdnpp bp dnb vrefn vdd sg13_lv_pmos w=20u l=0.13u ng=10
+xmdnnn bn dn vrefp vss sg13_lv_nmos w=10u l=0.13u ng=5
+xmdnnp bn dnb vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=10
 
 * estimated wire loads
 xcpvgp vgp vss cparasitic c=20f

@@ -1,0 +1,334 @@
+"""Input-referred in-band noise of int1: .noise across C1 in a held phase 2, then the sampled estimate.
+
+The figure is an estimate from .noise (ngspice has no periodic noise analysis). C1 is not assumed:
+copies of the netlist's own C1 capacitors are measured in AC with the corner's models, and the
+smaller side is used.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ophrel.noise import read_density, sampled_estimate  # noqa: E402
+from ophrel.waves import WaveError, read_table  # noqa: E402
+
+CIRCUIT = ROOT / "benches" / "noise_int1.inc"
+BIAS = ROOT / "blocks" / "bias.sp"
+TOP_PLATES = ("tp", "tn")
+BOTTOM_PLATES = ("bp", "bn")
+TABLE = "noise_c1.txt"
+F_START, F_STOP = 0.5, 100e6
+
+# R3: the held operating point must land within this of the clocked transient's levels
+OP_TOLERANCE_MV = 20
+
+CONTROL = """
+.options method=gear gmin=1e-15
+.csparam tstop={{t0 + nclk*tclk - 500n}}
+.csparam th={{t0 + (nclk - 1)*tclk + 1370n}}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+* clocked transient with the holds open: levels at the end of the last phase 2, a dp clock
+save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(xdut.cmc)
+tran 1n $&tstop 0 5n
+let tr_op = -99
+let tr_on = -99
+let tr_gp = -99
+let tr_gn = -99
+let tr_cmc = -99
+meas tran tr_op find v(u1p) at=$&th
+meas tran tr_on find v(u1n) at=$&th
+meas tran tr_gp find v(xdut.vgp) at=$&th
+meas tran tr_gn find v(xdut.vgn) at=$&th
+meas tran tr_cmc find v(xdut.cmc) at=$&th
+if tr_op < 0 | tr_on < 0 | tr_gp < 0 | tr_gn < 0 | tr_cmc < 0
+  echo "error: transient levels not measured"
+  quit 1
+end
+let target_gp = tr_gp - tr_op
+let target_gn = tr_gn - tr_on
+let target_c = tr_cmc - (tr_op + tr_on)/2
+set s_op = "$&tr_op"
+set s_on = "$&tr_on"
+set s_gp = "$&tr_gp"
+set s_gn = "$&tr_gn"
+set s_cmc = "$&tr_cmc"
+set s_tgp = "$&target_gp"
+set s_tgn = "$&target_gn"
+set s_tc = "$&target_c"
+save all
+
+* held phase 2: leakage flows through the holds, so each hold's sources are trimmed by the error
+* it leaves until the held levels sit on the transient's; values cross plots as strings
+set s_bgp = "$s_tgp"
+set s_bgn = "$s_tgn"
+set s_fgp = "$s_gp"
+set s_fgn = "$s_gn"
+set s_bc = "$s_tc"
+alter rhgp r = 1e10
+alter rhgn r = 1e10
+alter rfgp r = 1e9
+alter rfgn r = 1e9
+alter rhcp r = 2e9
+alter rhcn r = 2e9
+* three trims, then the checked op
+set trim = 0
+repeat 4
+  alter vbgp dc = $s_bgp
+  alter vbgn dc = $s_bgn
+  alter vfgp dc = $s_fgp
+  alter vfgn dc = $s_fgn
+  alter vbcp dc = $s_bc
+  alter vbcn dc = $s_bc
+  op
+  if $trim < 3
+    let e_gp = v(xdut.vgp) - $s_gp
+    let e_gn = v(xdut.vgn) - $s_gn
+    let b_gp = $s_bgp - e_gp
+    let b_gn = $s_bgn - e_gn
+    let f_gp = $s_fgp - e_gp
+    let f_gn = $s_fgn - e_gn
+    let b_c = $s_bc - (v(xdut.cmc) - $s_cmc)
+    set s_bgp = "$&b_gp"
+    set s_bgn = "$&b_gn"
+    set s_fgp = "$&f_gp"
+    set s_fgn = "$&f_gn"
+    set s_bc = "$&b_c"
+  end
+  let next = $trim + 1
+  set trim = "$&next"
+end
+let dmax = max(abs(v(u1p) - $s_op), abs(v(u1n) - $s_on))
+let dmax = max(dmax, max(abs(v(xdut.vgp) - $s_gp), abs(v(xdut.vgn) - $s_gn)))
+let dmax = max(dmax, abs(v(xdut.cmc) - $s_cmc))
+let dmax_mv = dmax*1e3
+let op_op = v(u1p)
+let op_on = v(u1n)
+let op_gp = v(xdut.vgp)
+let op_gn = v(xdut.vgn)
+let op_cmc = v(xdut.cmc)
+let hold_gp_mv = ($s_fgp - $s_gp)*1e3
+let hold_gn_mv = ($s_fgn - $s_gn)*1e3
+echo "tran_outp_v = $s_op"
+echo "op_outp_v = $&op_op"
+echo "tran_outn_v = $s_on"
+echo "op_outn_v = $&op_on"
+echo "tran_vgp_v = $s_gp"
+echo "op_vgp_v = $&op_gp"
+echo "tran_vgn_v = $s_gn"
+echo "op_vgn_v = $&op_gn"
+echo "tran_cmc_v = $s_cmc"
+echo "op_cmc_v = $&op_cmc"
+echo "hold_trim_gp_mv = $&hold_gp_mv"
+echo "hold_trim_gn_mv = $&hold_gn_mv"
+echo "op_check_mv = $&dmax_mv"
+
+* density across c1, top minus bottom plate, differential
+noise v(c1p, c1n) vrp dec {points} {f_start} {f_stop}
+setplot previous
+wrdata {table} onoise_spectrum
+setplot const
+
+* c1 of the netlist, as the corner's models make it
+ac lin 1 1meg 1meg
+let c1p_pf = mag(i(vc1pb))/(2*pi*1e6)*1e12
+let c1n_pf = mag(i(vc1nb))/(2*pi*1e6)*1e12
+echo "c1p_pf = $&c1p_pf"
+echo "c1n_pf = $&c1n_pf"
+quit 0
+.endc
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    found = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(found[name]).is_file():
+            raise BenchError(f"{name} names no file: {found[name]}")
+    try:
+        found["SIGNOFF_TEMP"] = float(found["SIGNOFF_TEMP"])
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {error}") from error
+    return found
+
+
+def spice_lines(text):
+    """Lines of a netlist in lower case, continuations joined, comments dropped."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in a netlist."""
+    found, current = {}, None
+    for line in spice_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            current = words[1]
+            found[current] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current:
+            found[current][1].append(line)
+    return found
+
+
+def capacitors(body, top, bottom):
+    """Cards of the capacitors (kit cap_cmim or plain C) between two nets."""
+    found = []
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) < 3 or {words[1], words[2]} != {top, bottom}:
+            continue
+        if line.startswith("x") and words[-1] == "cap_cmim":
+            found.append(line)
+        elif line.startswith("c"):
+            found.append(line)
+    return found
+
+
+def find_c1(netlist_text, cell="int1"):
+    """Instance path of the subcircuit holding C1 (from inside cell) and C1's cards a side."""
+    cells = subcircuits(netlist_text)
+    if cell not in cells:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    for name, (_, body) in cells.items():
+        sides = [capacitors(body, top, bottom) for top, bottom in zip(TOP_PLATES, BOTTOM_PLATES)]
+        if not all(sides):
+            continue
+        if name == cell:
+            return "", sides
+        for line in cells[cell][1]:
+            if line.startswith("x") and line.split()[-1] == name:
+                return line.split()[0] + ".", sides
+        raise BenchError(f"C1 sits in {name}, which {cell} does not instantiate directly")
+    raise BenchError(f"no capacitor between {'/'.join(TOP_PLATES)} and {'/'.join(BOTTOM_PLATES)} in the netlist")
+
+
+def c1_probe(sides):
+    """Copies of C1's capacitors a side between probe nodes, driven at 1 V AC."""
+    lines = ["* copies of c1, measured in ac"]
+    for side, cards in zip("pn", sides):
+        top, bottom = f"c1{side}_top", f"c1{side}_bot"
+        lines += [f"vc1{side}t {top} 0 dc 0 ac 1", f"vc1{side}b {bottom} 0 dc 0"]
+        for index, card in enumerate(cards):
+            words = card.split()
+            lines.append(" ".join([f"{words[0]}_probe{side}{index}", top, bottom, *words[3:]]))
+    return lines
+
+
+def write_deck(folder, header, netlist, prefix, sides, points=20):
+    dut = f"xdut.{prefix}"
+    probes = [f"e{side} c1{side[-1]} 0 {dut}{top} {dut}{bottom} 1"
+              for side, top, bottom in zip(("c1p", "c1n"), TOP_PLATES, BOTTOM_PLATES)]
+    control = CONTROL.format(points=points, f_start=F_START, f_stop=F_STOP, table=TABLE)
+    text = "\n".join([
+        "noise: int1 held in phase 2, density across c1",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {BIAS}",
+        f".include {CIRCUIT}",
+        "* differential voltage across c1, top minus bottom plate",
+        *probes,
+        *c1_probe(sides),
+        control,
+        ".end",
+        "",
+    ])
+    deck = Path(folder) / "noise.sp"
+    deck.write_text(text)
+    return deck
+
+
+def run_ngspice(deck):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
+    if re.search(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small", text):
+        raise BenchError(f"ngspice reported an error; see {log}")
+    return text
+
+
+def printed(text, names):
+    """Values of lines 'name = number' in a log; the last one wins."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+        if not values:
+            raise BenchError(f"{name} missing from the log")
+        try:
+            found[name] = float(values[-1])
+        except ValueError as error:
+            raise BenchError(f"{name} unparsed: {values[-1]}") from error
+    return found
+
+
+def estimate(table_path, c1, temp_c):
+    """The sampled estimate in uVrms from a wrdata noise table."""
+    freq, density = read_density(read_table(table_path))
+    parts = sampled_estimate(freq, density, c1, temp_c)
+    return {name: value * 1e6 for name, value in parts.items()}
+
+
+def figures(log, table_path, temp_c):
+    """The bench's figures from its ngspice log and noise table."""
+    found = printed(log, ["op_check_mv", "c1p_pf", "c1n_pf"])
+    if not found["op_check_mv"] <= OP_TOLERANCE_MV:
+        raise BenchError(f"held op differs from the transient by {found['op_check_mv']:.1f} mV"
+                         f" (over {OP_TOLERANCE_MV} mV)")
+    c1_pf = min(found["c1p_pf"], found["c1n_pf"])
+    parts = estimate(table_path, c1_pf * 1e-12, temp_c)
+    return {
+        "vin_uv": parts["total"],
+        "band_uv": parts["band"],
+        "folded_uv": parts["folded"],
+        "sampling_uv": parts["sampling"],
+        "c1_pf": c1_pf,
+        "op_check_mv": found["op_check_mv"],
+    }
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    prefix, sides = find_c1(Path(env["SIGNOFF_NETLIST"]).read_text())
+    deck = write_deck(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], prefix, sides)
+    log = run_ngspice(deck)
+    for name, value in figures(log, folder / TABLE, env["SIGNOFF_TEMP"]).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)
