@@ -16,8 +16,8 @@ vclk clks 0 pulse(0 {vdd} {t0} 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 50
 
 * clocks 0-1 test=tsel=d=0; clock n = k+2 takes test=k/4, tsel=(k/2)%2, d=k%2
-* test and tsel change in mid phase 2; d changes 20 ns after clk rises, as the comparator
-* decides just after p1 rises, while p2d must already be low
+* test and tsel change in mid phase 2; d changes 20 ns after clk rises, near the comparator's
+* decision (p1 rises 19-22 ns after clk), when dp and dn must already be off
 vtest tests 0 pwl(0 0 {t0+5.75*tclk} 0 {t0+5.75*tclk+2n} {vdd})
 vtsel tsels 0 pwl(0 0 {t0+3.75*tclk} 0 {t0+3.75*tclk+2n} {vdd} {t0+5.75*tclk} {vdd} {t0+5.75*tclk+2n} 0
 + {t0+7.75*tclk} 0 {t0+7.75*tclk+2n} {vdd})

@@ -1,9 +1,10 @@
 comparator: decision time and sign for a 1 mV input at vcm, mean supply current at 512 kHz
 .include blocks/comparator.sp
 
-* clock n (1-8) strobes at t0 + (n-1)*tclk; the input signs run + - - + + - - +, so that a
-* decision follows each sign with each sign; clock 1 only sets the latch from its power-up state
-.param tclk=1953.125n t0=2u vcm_v={vdd/2} dv=1m nclk=8
+* clock n (1-8) strobes at t0 + (n-1)*tclk; the input signs run + - - + + - - +, so that each
+* sign is decided after each sign; clock 1 only sets the latch from its power-up state.
+* the run repeats with the input common mode 0.1 v below and above vcm (dcm)
+.param tclk=1953.125n t0=2u dcm=0 vcm_v={vdd/2+dcm} dv=1m nclk=8
 
 * supplies from 0 v; the loads on their own supply
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -48,6 +49,13 @@ xwo dout 0 cparasitic c=50f
 .csparam tstop={t0+nclk*tclk}
 .control
 save v(clk) v(inp) v(inn) v(q) v(qb) v(vdd) i(vdd)
+set s_tpos = 0
+set s_tneg = 0
+set s_wrong = 0
+set s_iavg = 1
+foreach dcm 0 -0.1 0.1
+alterparam dcm = $dcm
+reset
 tran 0.1n $&tstop 0 2n
 let vsup = -1
 meas tran vsup find v(vdd) at=1.9u
@@ -62,9 +70,9 @@ let v90 = 0.9*vsup
 * strobe: clk at 50%; a flip is settled when q and qb are both past 10%/90% the right way.
 * every clock: q and qb right from then (or from the strobe, if the sign repeats) to the
 * next strobe, with no runt past 10%
-let tpos = 0
-let tneg = 0
-let wrong = 0
+let tpos = $s_tpos
+let tneg = $s_tneg
+let wrong = $s_wrong
 let nflip = 0
 let n = 2
 while n <= nclk
@@ -86,15 +94,19 @@ while n <= nclk
   else
     let qe = -1
     let qbe = -1
+    let qs = -1
+    let qbs = -1
     meas tran qe find v(q) at=$&tend
     meas tran qbe find v(qb) at=$&tend
+    meas tran qs find v(q) at=$&ts
+    meas tran qbs find v(qb) at=$&ts
     let tq = -1
     let tqb = -1
-    if (sgn > 0) & (qe > v90) & (qbe < v10)
+    if (sgn > 0) & (qe > v90) & (qbe < v10) & (qs < v10) & (qbs > v90)
       meas tran tq when v(q)=$&v90 rise=1 td=$&ts
       meas tran tqb when v(qb)=$&v10 fall=1 td=$&ts
     end
-    if (sgn < 0) & (qe < v10) & (qbe > v90)
+    if (sgn < 0) & (qe < v10) & (qbe > v90) & (qs > v90) & (qbs < v10)
       meas tran tq when v(q)=$&v10 fall=1 td=$&ts
       meas tran tqb when v(qb)=$&v90 rise=1 td=$&ts
     end
@@ -125,14 +137,14 @@ while n <= nclk
   end
   if held < 1
     let wrong = wrong + 1
-    echo "comp: clock $&n, sign $&sgn decided wrong, late or not held"
+    echo "comp: common mode $dcm, clock $&n, sign $&sgn decided wrong, late or not held"
   else
     let td_ns = (tdec - ts)*1e9
     if sgn = sgnp
-      echo "clock $&n: sign $&sgn held"
+      echo "common mode $dcm, clock $&n: sign $&sgn held"
     else
       let nflip = nflip + 1
-      echo "clock $&n: sign $&sgn, decided in $&td_ns ns"
+      echo "common mode $dcm, clock $&n: sign $&sgn, decided in $&td_ns ns"
     end
     if (sgn > 0) & (tdec - ts > tpos)
       let tpos = tdec - ts
@@ -147,11 +159,23 @@ if nflip < 2
   let wrong = wrong + 1
 end
 
-* mean supply current over clocks 2 to nclk
-let ta = t0 + tclk
-let tb = t0 + nclk*tclk
-let iavg = 1
-meas tran iavg avg i(vdd) from=$&ta to=$&tb
+* mean supply current over clocks 2 to nclk, at vcm
+if $dcm = 0
+  let ta = t0 + tclk
+  let tb = t0 + nclk*tclk
+  let iavg = 1
+  meas tran iavg avg i(vdd) from=$&ta to=$&tb
+  set s_iavg = "$&iavg"
+end
+set s_tpos = "$&tpos"
+set s_tneg = "$&tneg"
+set s_wrong = "$&wrong"
+end
+
+let tpos = $s_tpos
+let tneg = $s_tneg
+let wrong = $s_wrong
+let iavg = $s_iavg
 if iavg > 0
   echo "comp: supply current not measured"
   quit 1

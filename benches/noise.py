@@ -67,7 +67,9 @@ set s_tc = "$&target_c"
 save all
 
 * held phase 2: leakage flows through the holds, so each hold's sources are trimmed by the error
-* it leaves until the held levels sit on the transient's; values cross plots as strings
+* it leaves until the held levels sit on the transient's; values cross plots as strings.
+* cmc's battery is trimmed by the outputs' common-mode error as well: the OTA's common-mode gain
+* from cmc is high, so a trim by cmc's own error alone barely moves the outputs
 set s_bgp = "$s_tgp"
 set s_bgn = "$s_tgn"
 set s_fgp = "$s_gp"
@@ -79,9 +81,9 @@ alter rfgp r = 1e9
 alter rfgn r = 1e9
 alter rhcp r = 2e9
 alter rhcn r = 2e9
-* three trims, then the checked op
+* six trims (the pair's gate leakage moves the hold by ~0.5 V at ff_hot), then the checked op
 set trim = 0
-repeat 4
+repeat 7
   alter vbgp dc = $s_bgp
   alter vbgn dc = $s_bgn
   alter vfgp dc = $s_fgp
@@ -89,14 +91,14 @@ repeat 4
   alter vbcp dc = $s_bc
   alter vbcn dc = $s_bc
   op
-  if $trim < 3
+  if $trim < 6
     let e_gp = v(xdut.vgp) - $s_gp
     let e_gn = v(xdut.vgn) - $s_gn
     let b_gp = $s_bgp - e_gp
     let b_gn = $s_bgn - e_gn
     let f_gp = $s_fgp - e_gp
     let f_gn = $s_fgn - e_gn
-    let b_c = $s_bc - (v(xdut.cmc) - $s_cmc)
+    let b_c = $s_bc - (v(xdut.cmc) - $s_cmc) + ((v(u1p) + v(u1n))/2 - ($s_op + $s_on)/2)
     set s_bgp = "$&b_gp"
     set s_bgn = "$&b_gn"
     set s_fgp = "$&f_gp"

@@ -15,14 +15,24 @@ xm8 a2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm9 x1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xm10 x2 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* nand sr latch, holds d through phase 2. a1 and a2 gate the bottom nmos, whose source is vss,
-* so each sees the same load whatever the latch holds (no hysteresis from the last decision)
-xm11 q a1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ drives d's gates and wire, about 30 ff, in a nanosecond
-xm12 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm13 q qb n1 vss sg13_lv_nmos w=1u l=0.13u
-xm14 n1 a1 vss vss sg13_lv_nmos w=1u l=0.13u
-xm15 qb a2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm16 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u
-xm17 qb q n2 vss sg13_lv_nmos w=1u l=0.13u
-xm18 n2 a2 vss vss sg13_lv_nmos w=1u l=0.13u
+* buffers: a1 and a2 see one small inverter each, the same load whatever the latch holds,
+* so the last decision and the load on q leave no hysteresis
+xm11 s1 a1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum: the only load on a1 besides the latch
+xm12 s1 a1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm13 s2 a2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm14 s2 a2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm15 b1 s1 vss vss sg13_lv_nmos w=0.5u l=0.13u  $ taper of about 2 to the latch gates
+xm16 b1 s1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm17 b2 s2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm18 b2 s2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* nand sr latch: b1 low sets q; holds d through phase 2
+xm19 q b1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ drives d's gates and wire, about 35 ff, in a nanosecond
+xm20 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm21 q qb n1 vss sg13_lv_nmos w=1u l=0.13u
+xm22 n1 b1 vss vss sg13_lv_nmos w=1u l=0.13u
+xm23 qb b2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm24 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm25 qb q n2 vss sg13_lv_nmos w=1u l=0.13u
+xm26 n2 b2 vss vss sg13_lv_nmos w=1u l=0.13u
 .ends
