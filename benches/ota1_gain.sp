@@ -1,20 +1,24 @@
-ota1_gain: OTA1's differential DC gain inside int1, held in phase 2, against a clocked transient
+ota1_gain: OTA1's differential DC gain inside a clocked int1, from its settled phase-2 levels
 .include blocks/int1.sp
+.include blocks/bias.sp
 
-* each source: dc = phase 2 held with dp on (op, ac); pwl = power-up and clocks (transient)
-* transient: x = 0, dn on even clocks and dp on odd ones, cycle origin mid phase 1
-.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 nclk=10
+* x = 0, dn on even clocks and dp on odd ones, cycle origin mid phase 1. the gain comes from the
+* transient alone, so no held operating point can land on the solution with the pair off and the
+* outputs at vdd: at the end of the last two phases 2, A = delta(u1p - u1n) / delta(vgn - vgp), in
+* which offset, injection and leakage cancel. on the earlier held op and ac bench it agreed within 0.1 dB.
+* ib and vcmi come from the bias block, as in the modulator: its constant-gm loop raises the current
+* ~1.4x at ff_hot (review R5), which an ideal 5 uA sink hid (1.1 dB of gain there)
+.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 nclk=12
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vcm vcm_s 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
 rcm vcm_s vcm 50
-vrp vrp_s 0 dc {vcm_v + fs_v/2} ac 0.5 pwl(0 0 1u {vcm_v + fs_v/2})
+vrp vrp_s 0 dc {vcm_v + fs_v/2} pwl(0 0 1u {vcm_v + fs_v/2})
 rrp vrp_s vrefp 50
-vrn vrn_s 0 dc {vcm_v - fs_v/2} ac 0.5 180 pwl(0 0 1u {vcm_v - fs_v/2})
+vrn vrn_s 0 dc {vcm_v - fs_v/2} pwl(0 0 1u {vcm_v - fs_v/2})
 rrn vrn_s vrefn 50
-vcmi vcmi_s 0 dc 0.3 pwl(0 0 1u 0.3)
-rcmi vcmi_s vcmi 50
-* bias block's sink
-iib ib 0 dc 5u pwl(0 0 1u 5u)
+* bias block: ib1 into int1, ib2 into a copy of ota2's reference diode, vcmi to the top plates
+xbias vdd 0 ib ib2 vcmi bias
+xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 vip ip_s 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
 rip ip_s inp 1k
 vin in_s 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
@@ -50,7 +54,9 @@ vst st 0 0
 vstb stb_s 0 dc {vdd} pwl(0 0 1u {vdd})
 rstb stb_s stb 50
 
-xdut vdd 0 inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm scmb st stb
+* int1's own supply current (OTA1; the switches and cmfb draw none)
+vidd vdd vddi 0
+xdut vddi 0 inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm scmb st stb
 + dp dpb dn dnb u1p u1n int1
 
 * stand-in for int2's input: c1' 0.5 pF a side sampling u1 in phase 1
@@ -69,26 +75,8 @@ xltn2 ltn p2 vcmi 0 sg13_lv_nmos w=1u l=0.13u
 xwp u1p 0 cparasitic c=20f
 xwn u1n 0 cparasitic c=20f
 
-* op holding (review R3): the virtual grounds and cmc see only capacitors and gates when held.
-* each is tied through a noiseless resistor to its transient level, referred to the outputs by a
-* battery so that OTA1's own offset cannot drive it to a rail: vg = out + (vg - out)tran and
-* cmc = mean(out) + (cmc - mean(out))tran, the DC law of the clocked integrator and CMFB.
-* 1 Tohm in the transient; for op and ac 100 Mohm (1 Gohm for the output-sensing pair, which
-* would otherwise load the outputs): the pair's gate leakage (~0.1-0.3 nA a side, most at ff_hot)
-* moves a teraohm hold by volts and lands op on the rail solution. a first op measures what the
-* leakage still moves each held node and the batteries take it out before the op that is checked
-vbgp hgp u1p 0
-rhgp hgp xdut.vgp 1e12 noisy=0
-vbgn hgn u1n 0
-rhgn hgn xdut.vgn 1e12 noisy=0
-rmp u1p mid 1e12 noisy=0
-rmn u1n mid 1e12 noisy=0
-vbc hc mid 0
-rhc hc xdut.cmc 1e12 noisy=0
-* the held op has a second solution with the pair cut off and the outputs at vdd
-.nodeset v(xdut.vgp)=0.3 v(xdut.vgn)=0.3 v(u1p)={vcm_v} v(u1n)={vcm_v}
-
-.options method=gear gmin=1e-15
+* the delta of the virtual grounds is ~0.1 mV: tight tolerances keep its numerical error under 1%
+.options method=gear reltol=1e-5 vntol=1e-8 gmin=1e-15
 .csparam tstop={t0 + nclk*tclk - 500n}
 .csparam tclk={tclk}
 .csparam t0={t0}
@@ -96,107 +84,133 @@ rhc hc xdut.cmc 1e12 noisy=0
 .csparam vddv={vdd}
 .control
 let fail = 0
-
-* clocked transient: levels at the end of the last phase 2 (a dp clock)
-save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(xdut.cmc) v(mid) i(vdd)
+save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(xdut.cmc) i(vidd)
 tran 1n $&tstop 0 5n
-let th = t0 + (nclk - 1)*tclk + 1370e-9
-let tr_op = -99
-let tr_on = -99
-let tr_gp = -99
-let tr_gn = -99
-let tr_cmc = -99
-meas tran tr_op find v(u1p) at=$&th
-meas tran tr_on find v(u1n) at=$&th
-meas tran tr_gp find v(xdut.vgp) at=$&th
-meas tran tr_gn find v(xdut.vgn) at=$&th
-meas tran tr_cmc find v(xdut.cmc) at=$&th
-if tr_op < 0 | tr_on < 0 | tr_gp < 0 | tr_gn < 0 | tr_cmc < 0
+let vod = v(u1p) - v(u1n)
+let vid = v(xdut.vgn) - v(xdut.vgp)
+let ocm = (v(u1p) + v(u1n))/2
+let idd = i(vidd)
+
+* last 30 ns of phase 2 in clock nclk - 2 (dn) and clock nclk - 1 (dp)
+let ta = t0 + (nclk - 2)*tclk + 1340e-9
+let tb = ta + 30e-9
+let tc = ta + tclk
+let td = tb + tclk
+let oda = -99
+let odb = -99
+let ida = -99
+let idb = -99
+let oc = -99
+let ominp = -99
+let ominn = -99
+let omaxp = -99
+let omaxn = -99
+let idd_avg = -99
+let ida1 = -99
+let idb1 = -99
+let ida2 = -99
+let idb2 = -99
+meas tran oda avg vod from=$&ta to=$&tb
+meas tran odb avg vod from=$&tc to=$&td
+meas tran ida avg vid from=$&ta to=$&tb
+meas tran idb avg vid from=$&tc to=$&td
+meas tran oc avg ocm from=$&tc to=$&td
+meas tran ominp min v(u1p) from=$&ta to=$&td
+meas tran ominn min v(u1n) from=$&ta to=$&td
+meas tran omaxp max v(u1p) from=$&ta to=$&td
+meas tran omaxn max v(u1n) from=$&ta to=$&td
+meas tran idd_avg avg idd from=$&ta to=$&td
+* the same windows 100 and 200 ns earlier, to see whether the virtual grounds have stopped moving
+let ta1 = ta - 100e-9
+let tb1 = tb - 100e-9
+let tc1 = tc - 100e-9
+let td1 = td - 100e-9
+let ta2 = ta - 200e-9
+let tb2 = tb - 200e-9
+let tc2 = tc - 200e-9
+let td2 = td - 200e-9
+meas tran ida1 avg vid from=$&ta1 to=$&tb1
+meas tran idb1 avg vid from=$&tc1 to=$&td1
+meas tran ida2 avg vid from=$&ta2 to=$&tb2
+meas tran idb2 avg vid from=$&tc2 to=$&td2
+if oda = -99 | odb = -99 | ida = -99 | idb = -99 | oc = -99 | idd_avg = -99
   echo "ota1_gain: transient levels not measured"
   quit 1
 end
-let b_gp = tr_gp - tr_op
-let b_gn = tr_gn - tr_on
-let b_c = tr_cmc - (tr_op + tr_on)/2
-alter vbgp dc = b_gp
-alter vbgn dc = b_gn
-alter vbc dc = b_c
-alter rhgp = 1e8
-alter rhgn = 1e8
-alter rmp = 1e9
-alter rmn = 1e9
-alter rhc = 1e8
-set s_op = "$&tr_op"
-set s_on = "$&tr_on"
-set s_gp = "$&tr_gp"
-set s_gn = "$&tr_gn"
-set s_cmc = "$&tr_cmc"
-set s_bgp = "$&b_gp"
-set s_bgn = "$&b_gn"
-set s_bc = "$&b_c"
+if ida1 = -99 | idb1 = -99 | ida2 = -99 | idb2 = -99
+  echo "ota1_gain: transient levels not measured"
+  quit 1
+end
+if ominp = -99 | ominn = -99 | omaxp = -99 | omaxn = -99
+  echo "ota1_gain: output extremes not measured"
+  quit 1
+end
+let omin = ominp
+if ominn < omin
+  let omin = ominn
+end
+let omax = omaxp
+if omaxn > omax
+  let omax = omaxn
+end
+let dod = odb - oda
+let did = idb - ida
+let did1 = idb1 - ida1
+let did2 = idb2 - ida2
+let did_uv = did*1e6
+let idd_ua = idd_avg*1e6
+echo "out_cm_v = $&oc"
+echo "delta_out_v = $&dod"
+echo "delta_in_uv = $&did_uv"
+echo "idd_ua = $&idd_ua"
 
-* held phase 2: operating point against the transient; one leakage correction of the holds
-op
-* the leakage's shift of a hold is the held node's error less that of the node its battery sits on
-let b = $s_bgp - (v(xdut.vgp) - $s_gp) + (v(u1p) - $s_op)
-alter vbgp dc = b
-let b = $s_bgn - (v(xdut.vgn) - $s_gn) + (v(u1n) - $s_on)
-alter vbgn dc = b
-let b = $s_bc - (v(xdut.cmc) - $s_cmc) + ((v(u1p) + v(u1n))/2 - ($s_op + $s_on)/2)
-alter vbc dc = b
-op
-let d1 = abs(v(u1p) - $s_op)
-let d2 = abs(v(u1n) - $s_on)
-let d3 = abs(v(xdut.vgp) - $s_gp)
-let d4 = abs(v(xdut.vgn) - $s_gn)
-let d5 = abs(v(xdut.cmc) - $s_cmc)
-let dmax = d1
-if d2 > dmax
-  let dmax = d2
-end
-if d3 > dmax
-  let dmax = d3
-end
-if d4 > dmax
-  let dmax = d4
-end
-if d5 > dmax
-  let dmax = d5
-end
-let op_op = v(u1p)
-let op_on = v(u1n)
-let op_gp = v(xdut.vgp)
-let op_cmc = v(xdut.cmc)
-echo "tran_outp_v = $s_op"
-echo "op_outp_v = $&op_op"
-echo "tran_outn_v = $s_on"
-echo "op_outn_v = $&op_on"
-echo "tran_vg_v = $s_gp"
-echo "op_vg_v = $&op_gp"
-echo "tran_cmc_v = $s_cmc"
-echo "op_cmc_v = $&op_cmc"
-let dmax_mv = dmax*1e3
-echo "op_check_mv = $&dmax_mv"
-if dmax > 0.02
-  echo "ota1_gain: operating point differs from the transient by over 20 mV"
+* a sane run: the integrator stepped by about its 0.2 V differential, the OTA off the rails
+if abs(dod) < 0.1 | abs(dod) > 0.3
+  echo "ota1_gain: the output stepped by $&dod V, not about 0.2 V"
   let fail = 1
 end
-if op_op < 0.1 | op_on < 0.1 | op_op > vddv - 0.1 | op_on > vddv - 0.1
+if omin < 0.1 | omax > vddv - 0.1
   echo "ota1_gain: an OTA output sits at a rail"
   let fail = 1
 end
-let idd = -i(vdd)
-let idd_ua = idd*1e6
-echo "idd_held_ua = $&idd_ua"
-
-* gain: OTA1's output over its own differential input, with the whole integrator load
-ac dec 10 1 100k
-let a = (v(u1p) - v(u1n))/(v(xdut.vgn) - v(xdut.vgp))
-let adb = db(a)
 let dc_gain_db = -999
-meas ac dc_gain_db find adb at=10
-if dc_gain_db < 0 | dc_gain_db > 150
-  echo "ota1_gain: gain not measured"
+if did * dod > 0
+  let dc_gain_db = db(dod/did)
+else
+  echo "ota1_gain: the virtual ground moved the wrong way or not at all"
+  let fail = 1
+end
+
+* settling: a slow tail (~150 ns at ss_cold, near the common-mode loop's ~1 MHz) still moves the
+* input delta at the uV level.
+* if it moved by over 0.5% in the last 100 ns, take the tail as geometric over the three windows,
+* extrapolate the settled delta, and keep the lower of the two gains; a tail that does not shrink,
+* or one worth over 1 dB, fails
+let step1 = did - did1
+let step2 = did1 - did2
+let did_end = did
+if abs(step1) > 0.005*abs(did)
+  if step1*step2 > 0 & abs(step1) < 0.9*abs(step2)
+    let ratio = step1/step2
+    let did_end = did + step1*ratio/(1 - ratio)
+  else
+    let s1_uv = step1*1e6
+    let s2_uv = step2*1e6
+    echo "ota1_gain: the virtual grounds are not settling ($&s2_uv then $&s1_uv uV a 100 ns)"
+    let fail = 1
+  end
+end
+let tail_db = 0
+if did_end * dod > 0 & dc_gain_db > -999
+  let gain_end_db = db(dod/did_end)
+  let tail_db = gain_end_db - dc_gain_db
+  if gain_end_db < dc_gain_db
+    let dc_gain_db = gain_end_db
+  end
+end
+echo "settle_tail_db = $&tail_db"
+if abs(tail_db) > 1
+  echo "ota1_gain: the unsettled tail is worth $&tail_db dB of gain"
   let fail = 1
 end
 echo "dc_gain_db = $&dc_gain_db"

@@ -1,26 +1,28 @@
-ota1_range: OTA1's DC gain as ota1_gain measures it, input common mode at vcmi - 50 mV and vcmi + 50 mV
+ota1_range: OTA1's DC gain in a clocked int1, input common mode at vcmi - 50 mV and vcmi + 50 mV
 .include blocks/int1.sp
+.include blocks/bias.sp
 
-* review R6: the virtual ground settles to vcmi + vcm - (input common mode), one for one, plus the
-* top-plate switches' injection. a first transient with the inputs at vcm + 50 mV finds that
-* injection; the inputs are then moved by it so that OTA1's input common mode sits at vcmi - 50 mV
-* (case lo), then at vcmi + 50 mV (case hi). each case as ota1_gain: clocked transient (x = 0, dn on
-* even clocks and dp on odd ones), phase 2 held with dp on, op checked against the transient, gain
-* from ac. ib is a 5 uA sink and vcmi a source at the bias block's law vdd/4 (0.27 V at 1.08 V,
-* 0.33 V at 1.32 V); with the bias block itself the held op did not converge at ss_cold
-.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 nclk=10 dcm=0.05
+* review R6: the virtual ground settles to vcmi + vcm - (input common mode), plus the top-plate
+* switches' injection. a first run with the inputs at vcm finds that offset; the inputs then move
+* by it so that OTA1's input common mode sits at vcmi - 50 mV (case lo), then vcmi + 50 mV (case hi).
+* the gain comes from the transient alone, so there is no held operating point to fall on a rail:
+* x = 0, dn on even clocks and dp on odd ones, and at the end of the last two phases 2 (settled)
+* A = delta(u1p - u1n) / delta(vgn - vgp). the common terms (offset, injection, leakage) cancel.
+* 16 clocks: only c1's charge restores the virtual grounds' common mode (~0.6 of the error left a
+* clock), and at ss_cold it leaves power-up ~0.3 V off
+
+.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 nclk=16 dcm=0
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vcm vcm_s 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
 rcm vcm_s vcm 50
-vrp vrp_s 0 dc {vcm_v + fs_v/2} ac 0.5 pwl(0 0 1u {vcm_v + fs_v/2})
+vrp vrp_s 0 dc {vcm_v + fs_v/2} pwl(0 0 1u {vcm_v + fs_v/2})
 rrp vrp_s vrefp 50
-vrn vrn_s 0 dc {vcm_v - fs_v/2} ac 0.5 180 pwl(0 0 1u {vcm_v - fs_v/2})
+vrn vrn_s 0 dc {vcm_v - fs_v/2} pwl(0 0 1u {vcm_v - fs_v/2})
 rrn vrn_s vrefn 50
-vcmi vcmi_s 0 dc {vdd/4} pwl(0 0 1u {vdd/4})
-rcmi vcmi_s vcmi 50
-* bias block's sink
-iib ib 0 dc 5u pwl(0 0 1u 5u)
-* signal inputs at vcm + dcm through 1 kohm
+* bias block: ib1 into int1, ib2 into a copy of ota2's reference diode, vcmi to the top plates
+xbias vdd 0 ib ib2 vcmi bias
+xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+* signal inputs at vcm + dcm through 1 kohm, tester inputs at vcm
 vi i_s 0 dc {vcm_v + dcm} pwl(0 0 1u {vcm_v + dcm})
 rip i_s inp 1k
 rin i_s inn 1k
@@ -78,19 +80,8 @@ xdut vdd 0 inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm 
 + dp dpb dn dnb u1p u1n int1
 xl vdd 0 u1p u1n vcm vcmi p1 p2 sin sinb int2in
 
-* holds as in ota1_gain: 1 Tohm in the transient; 100 Mohm (1 Gohm sensing the outputs) for op and ac
-vbgp hgp u1p 0
-rhgp hgp xdut.vgp 1e12 noisy=0
-vbgn hgn u1n 0
-rhgn hgn xdut.vgn 1e12 noisy=0
-rmp u1p mid 1e12 noisy=0
-rmn u1n mid 1e12 noisy=0
-vbc hc mid 0
-rhc hc xdut.cmc 1e12 noisy=0
-* the held op has a second solution with the pair cut off and the outputs at vdd: start near vg
-.nodeset v(xdut.vgp)={vdd/4 - dcm + 0.008} v(xdut.vgn)={vdd/4 - dcm + 0.008} v(u1p)={vcm_v} v(u1n)={vcm_v}
-
-.options method=gear gmin=1e-15
+* the delta of the virtual grounds is ~0.1 mV: tight tolerances keep its numerical error under 1%
+.options method=gear reltol=1e-5 vntol=1e-8 gmin=1e-15
 .csparam tstop={t0 + nclk*tclk - 500n}
 .csparam tclk={tclk}
 .csparam t0={t0}
@@ -98,118 +89,166 @@ rhc hc xdut.cmc 1e12 noisy=0
 .csparam vddv={vdd}
 .control
 let fail = 0
-let th = t0 + (nclk - 1)*tclk + 1370e-9
-set s_th = "$&th"
-save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(xdut.cmc) v(vcmi)
+set s_shift = "0"
+set s_glo = "-999"
+set s_ghi = "-999"
 
-* injection: virtual ground against vcmi with the inputs at vcm + 50 mV
-tran 1n $&tstop 0 5n
-let g1 = -99
-let g2 = -99
-let ci = -99
-meas tran g1 find v(xdut.vgp) at=$&th
-meas tran g2 find v(xdut.vgn) at=$&th
-meas tran ci find v(vcmi) at=$&th
-if g1 < 0 | g2 < 0 | ci < 0
-  echo "ota1_range: first transient not measured"
-  quit 1
-end
-let inj = (g1 + g2)/2 - ci + 0.05
-let inj_mv = inj*1e3
-echo "vg_shift_mv = $&inj_mv"
-set s_inj = "$&inj"
-
-* case 0: lo (vg = vcmi - 50 mV), case 1: hi (vg = vcmi + 50 mV)
-set s_g0 = "-999"
-set s_g1 = "-999"
-foreach k 0 1
-  let x = $s_inj + 0.05 - 0.1*$k
+* run 0: inputs at vcm; run 1: case lo; run 2: case hi
+foreach k 0 1 2
+  if $k = 0
+    let x = 0
+  else
+    let x = $s_shift + 0.05*(3 - 2*$k)
+  end
   alterparam dcm = $&x
   reset
+  save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(vcmi)
   tran 1n $&tstop 0 5n
-  let tr_op = -99
-  let tr_on = -99
-  let tr_gp = -99
-  let tr_gn = -99
-  let tr_c = -99
-  let tr_ci = -99
-  meas tran tr_op find v(u1p) at=$s_th
-  meas tran tr_on find v(u1n) at=$s_th
-  meas tran tr_gp find v(xdut.vgp) at=$s_th
-  meas tran tr_gn find v(xdut.vgn) at=$s_th
-  meas tran tr_c find v(xdut.cmc) at=$s_th
-  meas tran tr_ci find v(vcmi) at=$s_th
-  if tr_op < 0 | tr_on < 0 | tr_gp < 0 | tr_gn < 0 | tr_c < 0 | tr_ci < 0
-    echo "ota1_range: transient levels of case $k not measured"
+  let vod = v(u1p) - v(u1n)
+  let vid = v(xdut.vgn) - v(xdut.vgp)
+  let vgc = (v(xdut.vgp) + v(xdut.vgn))/2 - v(vcmi)
+  let ocm = (v(u1p) + v(u1n))/2
+
+* last 30 ns of phase 2 in clock nclk - 2 (dn) and clock nclk - 1 (dp)
+  let ta = t0 + (nclk - 2)*tclk + 1340e-9
+  let tb = ta + 30e-9
+  let tc = ta + tclk
+  let td = tb + tclk
+  let oda = -99
+  let odb = -99
+  let ida = -99
+  let idb = -99
+  let gc = -99
+  let oc = -99
+  let ominp = -99
+  let ominn = -99
+  let omaxp = -99
+  let omaxn = -99
+  let ida1 = -99
+  let idb1 = -99
+  let ida2 = -99
+  let idb2 = -99
+  meas tran oda avg vod from=$&ta to=$&tb
+  meas tran odb avg vod from=$&tc to=$&td
+  meas tran ida avg vid from=$&ta to=$&tb
+  meas tran idb avg vid from=$&tc to=$&td
+  meas tran gc avg vgc from=$&tc to=$&td
+  meas tran oc avg ocm from=$&tc to=$&td
+  meas tran ominp min v(u1p) from=$&ta to=$&td
+  meas tran ominn min v(u1n) from=$&ta to=$&td
+  meas tran omaxp max v(u1p) from=$&ta to=$&td
+  meas tran omaxn max v(u1n) from=$&ta to=$&td
+* the same windows 100 and 200 ns earlier, to see whether the virtual grounds have stopped moving
+  let ta1 = ta - 100e-9
+  let tb1 = tb - 100e-9
+  let tc1 = tc - 100e-9
+  let td1 = td - 100e-9
+  let ta2 = ta - 200e-9
+  let tb2 = tb - 200e-9
+  let tc2 = tc - 200e-9
+  let td2 = td - 200e-9
+  meas tran ida1 avg vid from=$&ta1 to=$&tb1
+  meas tran idb1 avg vid from=$&tc1 to=$&td1
+  meas tran ida2 avg vid from=$&ta2 to=$&tb2
+  meas tran idb2 avg vid from=$&tc2 to=$&td2
+  if oda = -99 | odb = -99 | ida = -99 | idb = -99 | gc = -99 | oc = -99
+    echo "ota1_range: run $k not measured"
     quit 1
   end
-  let bgp = tr_gp - tr_op
-  let bgn = tr_gn - tr_on
-  let bc = tr_c - (tr_op + tr_on)/2
-  let dvg_mv = ((tr_gp + tr_gn)/2 - tr_ci)*1e3
-  echo "case $k: vg_minus_vcmi_mv = $&dvg_mv"
-  alter vbgp dc = bgp
-  alter vbgn dc = bgn
-  alter vbc dc = bc
-  alter rhgp = 1e8
-  alter rhgn = 1e8
-  alter rmp = 1e9
-  alter rmn = 1e9
-  alter rhc = 1e8
-  set s_op = "$&tr_op"
-  set s_on = "$&tr_on"
-  set s_gp = "$&tr_gp"
-  set s_gn = "$&tr_gn"
-  set s_c = "$&tr_c"
-  set s_bgp = "$&bgp"
-  set s_bgn = "$&bgn"
-  set s_bc = "$&bc"
+  if ominp = -99 | ominn = -99 | omaxp = -99 | omaxn = -99 | ida1 = -99 | idb1 = -99 | ida2 = -99 | idb2 = -99
+    echo "ota1_range: run $k: extremes or earlier windows not measured"
+    quit 1
+  end
+  let omin = ominp
+  if ominn < omin
+    let omin = ominn
+  end
+  let omax = omaxp
+  if omaxn > omax
+    let omax = omaxn
+  end
+  let dod = odb - oda
+  let did = idb - ida
+  let did1 = idb1 - ida1
+  let did2 = idb2 - ida2
+  let gc_mv = gc*1e3
+  let oc_v = oc
+  let dod_v = dod
+  let did_uv = did*1e6
+  echo "run $k: vg_minus_vcmi_mv = $&gc_mv"
+  echo "run $k: out_cm_v = $&oc_v"
+  echo "run $k: delta_out_v = $&dod_v"
+  echo "run $k: delta_in_uv = $&did_uv"
 
-* held phase 2: one leakage correction of the holds (the held node's error less that of the node
-* its battery sits on), then the op that is checked against the transient
-  op
-  let b = $s_bgp - (v(xdut.vgp) - $s_gp) + (v(u1p) - $s_op)
-  alter vbgp dc = b
-  let b = $s_bgn - (v(xdut.vgn) - $s_gn) + (v(u1n) - $s_on)
-  alter vbgn dc = b
-  let b = $s_bc - (v(xdut.cmc) - $s_c) + ((v(u1p) + v(u1n))/2 - ($s_op + $s_on)/2)
-  alter vbc dc = b
-  op
-  let d = abs(v(u1p) - $s_op)
-  let d = max(d, abs(v(u1n) - $s_on))
-  let d = max(d, abs(v(xdut.vgp) - $s_gp))
-  let d = max(d, abs(v(xdut.vgn) - $s_gn))
-  let d = max(d, abs(v(xdut.cmc) - $s_c))
-  let d_mv = d*1e3
-  echo "case $k: op_check_mv = $&d_mv"
-  if d > 0.02
-    echo "ota1_range: case $k: operating point differs from the transient by over 20 mV"
+* a sane run: the integrator stepped by about its 0.2 V differential, the OTA off the rails
+  if abs(dod) < 0.1 | abs(dod) > 0.3
+    echo "ota1_range: run $k: the output stepped by $&dod_v V, not about 0.2 V"
     let fail = 1
   end
-  let o1 = v(u1p)
-  let o2 = v(u1n)
-  if o1 < 0.1 | o2 < 0.1 | o1 > vddv - 0.1 | o2 > vddv - 0.1
-    echo "ota1_range: case $k: an OTA output sits at a rail"
+  if omin < 0.1 | omax > vddv - 0.1
+    echo "ota1_range: run $k: an OTA output sits at a rail"
     let fail = 1
   end
-  set s_fail = "$&fail"
-
-  ac dec 10 1 100k
-  let a = (v(u1p) - v(u1n))/(v(xdut.vgn) - v(xdut.vgp))
-  let adb = db(a)
   let gk = -999
-  meas ac gk find adb at=10
-  let fail = $s_fail
-  if gk < 0 | gk > 150
-    echo "ota1_range: case $k: gain not measured"
+  if did * dod > 0
+    let gk = db(dod/did)
+  else
+    echo "ota1_range: run $k: the virtual ground moved the wrong way or not at all"
     let fail = 1
   end
-  set s_g$k = "$&gk"
+* settling, as in ota1_gain: a tail that moved the input delta by over 0.5% in the last 100 ns is
+* taken as geometric over the three windows; the lower of the measured and settled gains is kept,
+* and a tail that does not shrink, or one worth over 1 dB, fails
+  let step1 = did - did1
+  let step2 = did1 - did2
+  let did_end = did
+  if abs(step1) > 0.005*abs(did)
+    if step1*step2 > 0 & abs(step1) < 0.9*abs(step2)
+      let ratio = step1/step2
+      let did_end = did + step1*ratio/(1 - ratio)
+    else
+      echo "ota1_range: run $k: the virtual grounds are not settling"
+      let fail = 1
+    end
+  end
+  let tail_db = 0
+  if did_end * dod > 0 & gk > -999
+    let gend = db(dod/did_end)
+    let tail_db = gend - gk
+    if gend < gk
+      let gk = gend
+    end
+  end
+  echo "run $k: settle_tail_db = $&tail_db"
+  if abs(tail_db) > 1
+    echo "ota1_range: run $k: the unsettled tail is worth $&tail_db dB of gain"
+    let fail = 1
+  end
+  echo "run $k: gain_db = $&gk"
+
+  if $k = 0
+    set s_shift = "$&gc"
+  else
+* the case must sit at its end of the range within 10 mV
+    let miss = abs(gc - 0.05*(2*$k - 3))
+    if miss > 0.01
+      echo "ota1_range: run $k: virtual ground at $&gc_mv mV from vcmi, not at the case's 50 mV"
+      let fail = 1
+    end
+  end
+  if $k = 1
+    set s_glo = "$&gk"
+  end
+  if $k = 2
+    set s_ghi = "$&gk"
+  end
   set s_fail = "$&fail"
+  destroy all
+  let fail = $s_fail
 end
-let fail = $s_fail
-let gain_lo_db = $s_g0
-let gain_hi_db = $s_g1
+
+let gain_lo_db = $s_glo
+let gain_hi_db = $s_ghi
 let range_ok = 0
 if gain_lo_db >= 60 & gain_hi_db >= 60
   let range_ok = 1

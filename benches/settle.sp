@@ -1,11 +1,12 @@
 settle: first integrator, full-scale step, 0.1% settling from the start of phase 2
 .include blocks/int1.sp
+.include blocks/bias.sp
 
 * clocks start at t0; cycle origin is mid phase 1: p1 falls at 400 ns, p1d 5 ns later,
 * p2 rises at 426 ns, p2d 5 ns later, both fall 950 ns on, p1 rises again at 1403 ns
 .param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 nstep=12
 
-* supply, references and bias ramp up from 0 V over 1 us
+* supply and references ramp up from 0 V over 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
 vcm vcm_s 0 pwl(0 0 1u {vcm_v})
 rcm vcm_s vcm 50
@@ -13,10 +14,9 @@ vrp vrp_s 0 pwl(0 0 1u {vcm_v + fs_v/2})
 rrp vrp_s vrefp 50
 vrn vrn_s 0 pwl(0 0 1u {vcm_v - fs_v/2})
 rrn vrn_s vrefn 50
-vcmi vcmi_s 0 pwl(0 0 1u 0.3)
-rcmi vcmi_s vcmi 50
-* bias block's sink
-iib ib 0 pwl(0 0 1u 5u)
+* bias block: its current falls ~20% at ss_cold, where slewing is slowest (review R2)
+xbias vdd 0 ib ib2 vcmi bias
+xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * full-scale input through 1 kohm, changing mid phase 2: x = 0, then -1, +1, -1 ...
 * with dn on even clocks and dp on odd ones, every clock steps u1 by 0.2 V a side

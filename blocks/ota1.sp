@@ -3,30 +3,40 @@
 xm0 ib ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 * tail: 16 units, 20 uA, ~17 uA at ss_cold for slewing
 xm1 tail ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16
-* pair: bulk to source for headroom at vcmi 0.3 V; wl 72 um2 for offset and flicker
-* l = 3u: the pair's own gds sets the first-stage gain
-xm2a d1n inp tail tail sg13_lv_pmos w=24u l=3u ng=6
-xm2b d1p inn tail tail sg13_lv_pmos w=24u l=3u ng=6
-* first-stage loads: long, low gm, 9 replica units of 1.5u/4u
-xm3a s3n vbcm vss vss sg13_lv_nmos w=13.5u l=4u ng=9
-xm3b s3p vbcm vss vss sg13_lv_nmos w=13.5u l=4u ng=9
+* pair: bulk to source for headroom at vcmi 0.3 V; wl 192 um2 for flicker (5.3 uV in band a device at
+* tt, 5.9 at ff_hot); its ~2 pF of gate at each virtual ground sets beta ~0.5 in phase 2
+xm2a d1n inp tail tail sg13_lv_pmos w=48u l=4u ng=12
+xm2b d1p inn tail tail sg13_lv_pmos w=48u l=4u ng=12
+* first-stage loads: 9 units of 8u/12u; l = 12u puts gm3 below gm1 (2.2 uV in band each; referred to
+* the input, flicker goes as 1/l^2 at a fixed current, not with w), and 72u rather than 27u brings vdsat
+* down so that load and cascode fit under vgs6 at ff_hot (27u sat in triode there)
+xm3a s3n vbl vss vss sg13_lv_nmos w=72u l=12u ng=9
+xm3b s3p vbl vss vss sg13_lv_nmos w=72u l=12u ng=9
 * load cascodes, wide for low vdsat: the loads alone give only ~30 dB
 xm4a d1n vbc s3n vss sg13_lv_nmos w=18u l=0.5u ng=9
 xm4b d1p vbc s3p vss sg13_lv_nmos w=18u l=0.5u ng=9
 
 * common-mode control: cmc up injects more into the first stage, so the outputs fall
-xm8 dcm cmc vss vss sg13_lv_nmos w=3u l=4u ng=2
-xm9 dcm dcm vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xm9a d1n dcm vdd vdd sg13_lv_pmos w=4u l=2u ng=1
-xm9b d1p dcm vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+* xm8, 4u/2u, sinks ~2.2 uA at cmc = vbcm; short, so cmc can still pull d1 up with the pair off
+xm8 dcm cmc vss vss sg13_lv_nmos w=4u l=2u ng=2
+* injectors: l = 8u for flicker (0.9 uV in band each); w/l 1.5 outpulls the loads after a power-up excursion
+xm9 dcm dcm vdd vdd sg13_lv_pmos w=24u l=8u ng=2
+xm9a d1n dcm vdd vdd sg13_lv_pmos w=12u l=8u ng=1
+xm9b d1p dcm vdd vdd sg13_lv_pmos w=12u l=8u ng=1
 
-* replica of cmc's nominal level and of the load gates
-xm10 vbcm ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xm11 vbcm vbcm vss vss sg13_lv_nmos w=1.5u l=4u ng=1
-* cascode bias: a load unit at 1/3 density keeps the load just above vdsat
+* load gate at 1.25 uA: 8.25u against the loads' 72u sets them at the pair's half plus ~1.2 uA, what
+* the injectors give at cmc = vbcm (a whole 8u unit left 1.6 uA to inject and ran OTA1 over 55 uA)
+xm10 vbl ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xm11 vbl vbl vss vss sg13_lv_nmos w=8.25u l=12u ng=1
+* cmc's nominal level: 2.25u against xm8's 4u, so that at cmc = vbcm the injectors give the ~1.1 uA
+* a side the loads take beyond the pair's half (2u left the outputs 21 mV under vcm at tt, 2.25u 13)
+xm15 vbcm ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xm16 vbcm vbcm vss vss sg13_lv_nmos w=2.25u l=2u ng=1
+* cascode bias: 1.5 load units at 1.25 uA (2/3 density) put s3 ~30 mV above the load's vdsat at
+* ff_hot and leave the cascode >= 42 mV at full swing; 1/3 density left the load in triode hot
 xm12 vbc ib vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xm13 vbc vbc xbc vss sg13_lv_nmos w=2u l=0.5u ng=1
-xm14 xbc xbc vss vss sg13_lv_nmos w=4.5u l=4u ng=3
+xm14 xbc xbc vss vss sg13_lv_nmos w=12u l=12u ng=3
 
 * second stage: 10 uA a side; w/l 1.5 trades the loads' headroom hot against swing cold
 xm6a outp d1n vss vss sg13_lv_nmos w=3u l=2u ng=1

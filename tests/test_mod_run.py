@@ -1,0 +1,194 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import mod_run  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "mod_run_segment.log"
+
+
+def log():
+    return CASE.read_text()
+
+
+def test_node_list_leaves_out_sources_and_branches():
+    assert mod_run.node_list(log()) == ["vcm", "xdut.u1p", "xdut.u1n", "clk"]
+
+
+def test_node_list_without_initial_solution_fails():
+    with pytest.raises(mod_run.RunError):
+        mod_run.node_list("Circuit: modulator segment\nNo. of Data Rows : 4\n")
+
+
+def test_read_state_known_answer():
+    time, state = mod_run.read_state(log(), ["xdut.u1p", "xdut.u1n"])
+    assert time == pytest.approx(29.5859375e-6, rel=1e-12)
+    assert state["xdut.u1p"] == pytest.approx(0.5432109876543, abs=1e-12)
+    assert state["xdut.u1n"] - state["xdut.u1p"] == pytest.approx(0.1000080123458, abs=1e-12)
+
+
+def test_read_state_missing_node_fails():
+    with pytest.raises(mod_run.RunError):
+        mod_run.read_state(log(), ["xdut.u1p", "xdut.u2p"])
+
+
+def test_read_state_without_time_fails():
+    text = log().replace("time[last]", "tim")
+    with pytest.raises(mod_run.RunError):
+        mod_run.read_state(text, ["clk"])
+
+
+def test_read_state_nan_fails():
+    text = log().replace("v(clk)[last] = 0.000000000000e+00", "v(clk)[last] = nan")
+    with pytest.raises(mod_run.RunError):
+        mod_run.read_state(text, ["clk"])
+
+
+def test_read_state_garbled_value_fails():
+    text = log().replace("v(clk)[last] = 0.000000000000e+00", "v(clk)[last] = 0.0.1")
+    with pytest.raises(ValueError):
+        mod_run.read_state(text, ["clk"])
+
+
+def test_last_time():
+    assert mod_run.last_time(log()) == pytest.approx(29.5859375e-6, rel=1e-12)
+    with pytest.raises(mod_run.RunError):
+        mod_run.last_time("No. of Data Rows : 4\n")
+
+
+def write(path, rows):
+    path.write_text(" time clk dout\n" + "".join(" ".join(f"{v:.6e}" for v in row) + "\n" for row in rows))
+
+
+def test_merge_shifts_later_runs_and_keeps_each_up_to_its_state(tmp_path):
+    write(tmp_path / "run00.txt", [(0, 0, 0), (1e-6, 1.2, 0), (2e-6, 0, 1.2), (3e-6, 7, 7)])
+    write(tmp_path / "run01.txt", [(0, 9, 9), (1e-9, 0, 1.2), (1e-6, 1.2, 0)])
+    mod_run.merge(tmp_path, [("run00", 0.0, 2e-6), ("run01", 2e-6, 1e-6)])
+    lines = (tmp_path / "mod.txt").read_text().splitlines()
+    assert lines[0].split() == ["time", "clk", "dout"]
+    times = [float(line.split()[0]) for line in lines[1:]]
+    assert times == pytest.approx([0, 1e-6, 2e-6, 2.001e-6, 3e-6], abs=1e-15)
+    assert [line.split()[1] for line in lines[1:]] == [
+        "0.000000e+00", "1.200000e+00", "0.000000e+00", "0.000000e+00", "1.200000e+00"]
+
+
+def namespace():
+    return mod_run.argparse.Namespace(x=-0.5, xt=1 / 11, tcm=-0.025, test=True, tsel=1,
+                                      tsel_first=0, tsel_at=9e-6)
+
+
+def test_restart_holds_state_and_keeps_the_clock_edges():
+    values = mod_run.levels(namespace(), 1.2)
+    start = mod_run.lead_time(5) + 3e-9
+    pauses = [(6, mod_run.lead_time(6) - start)]
+    first = mod_run.deck("* cells", values, "run00", 0.0, {}, pauses, 1e-6, "10n", ["a"])
+    later = mod_run.deck("* cells", values, "run01", start, {"a": 0.25}, pauses, 1e-6, "10n", ["a"])
+    assert ".ic" not in first and ".ic v(a)=0.25" in later
+    # the next rising edge, number 5, lies 297 ns after the restart
+    assert "pulse(0 1.2 2.97e-07 2n 2n" in later
+    assert "tsel_s 0 pwl(0 0 1u 0.0 9e-06 0.0" in first
+    assert "vtsel tsel_s 0 1.2" in later
+    assert "print v(a)[k] >> run01_edge006.txt" in later
+    assert "stop when" not in later and "resume" not in later
+    assert later.index("tran 2n") < later.index("run01_edge006")
+
+
+def test_lead_time_is_300_ns_before_the_edge():
+    assert mod_run.lead_time(1) == pytest.approx(10e-6 + 1953.125e-9 - 300e-9, abs=1e-15)
+
+
+def test_reached_stops_at_a_late_or_missing_state(tmp_path):
+    nodes = ["a"]
+    pauses = [(1, 1e-6), (2, 3e-6), (3, 5e-6)]
+    (tmp_path / "r_edge001.txt").write_text("time[last] = 1.001e-06\nv(a)[last] = 0.5\n")
+    (tmp_path / "r_edge002.txt").write_text("time[last] = 3.002e-06\nv(a)[last] = 0.6\n")
+    # a run that stopped writes its stopping state at the later pauses: too early, not taken
+    (tmp_path / "r_edge003.txt").write_text("time[last] = 4.0e-06\nv(a)[last] = 0.7\n")
+    index, time, state = mod_run.reached(tmp_path, "r", pauses, nodes)
+    assert (index, state["a"]) == (2, 0.6)
+    assert time == pytest.approx(3.002e-6)
+    (tmp_path / "r_edge001.txt").write_text("time[last] = 1.001e-06\n")
+    assert mod_run.reached(tmp_path, "r", pauses, nodes) is None
+
+
+def test_levels_signs():
+    values = mod_run.levels(namespace(), 1.2)
+    assert values["vip"] - values["vin"] == pytest.approx(-0.2)
+    assert values["vtp"] - values["vtn"] == pytest.approx(0.4 / 11)
+    assert (values["vtp"] + values["vtn"]) / 2 == pytest.approx(0.575)
+    assert math.isclose(values["vrp"] - values["vrn"], 0.4)
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert mod_run.main(["--target=0"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+class FakeSpice:
+    """Stands in for ngspice: passes every pause up to global time `fails_at` unless the maximum
+    step is in `passes_with`, and writes what a run writes."""
+
+    def __init__(self, fails_at, passes_with):
+        self.fails_at, self.passes_with, self.runs = fails_at, passes_with, []
+
+    def __call__(self, folder, name, text):
+        stop, tmax = re.search(r"^tran 2n (\S+) 0 (\S+)", text, re.MULTILINE).groups()
+        start = 0.0 if ".ic" not in text else self.start
+        self.runs.append((name, tmax))
+        pauses = [float(value) for value in re.findall(r"mean\(time gt ([^)]+)\)", text)]
+        limit = float(stop)
+        if tmax not in self.passes_with and 0 < self.fails_at - start < limit:
+            limit = self.fails_at - start
+        rows, time = [(0.0,)], 0.0
+        edges = list(dict.fromkeys(re.findall(rf"{name}_edge(\d+)\.txt", text)))
+        for local, edge in zip(pauses, map(int, edges)):
+            if local + 1e-9 <= limit:
+                time = local + 1e-9
+                (folder / f"{name}_edge{edge:03d}.txt").write_text(
+                    f"time[last] = {time!r}\nv(a)[last] = 0.5\n")
+                self.start = start + time
+            else:
+                (folder / f"{name}_edge{edge:03d}.txt").write_text(
+                    f"time[last] = {limit!r}\nv(a)[last] = 0.5\n")
+                break
+        rows.append((limit,))
+        (folder / f"{name}.txt").write_text(" time\n" + "".join(f"{row[0]!r}\n" for row in rows))
+        if limit >= float(stop):
+            (folder / f"{name}_end.txt").write_text(f"time[last] = {float(stop)!r}\n")
+        (folder / f"{name}.log").write_text(
+            "Initial Transient Solution\n\nNode Voltage\n---- -------\na 0.5\nv#branch 0\n")
+        return ""
+
+
+def environment(tmp_path):
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2",
+            "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+def arguments(nclk):
+    args = namespace()
+    args.test, args.tsel, args.nclk = False, 0, nclk
+    return args
+
+
+def test_a_stop_is_retried_for_one_clock_with_a_smaller_step(tmp_path, monkeypatch):
+    fake = FakeSpice(fails_at=mod_run.lead_time(3) + 500e-9, passes_with=("2n",))
+    monkeypatch.setattr(mod_run, "run_ngspice", fake)
+    restarts = mod_run.simulate(arguments(6), environment(tmp_path))
+    assert [run for run in fake.runs[1:]] == [
+        ("run00", "50n"), ("run01", "50n"), ("run02", "2n"), ("run03", "50n")]
+    assert restarts == 3
+
+
+def test_no_progress_with_every_step_fails(tmp_path, monkeypatch):
+    fake = FakeSpice(fails_at=mod_run.lead_time(3) + 500e-9, passes_with=())
+    monkeypatch.setattr(mod_run, "run_ngspice", fake)
+    with pytest.raises(mod_run.RunError, match="no progress past edge 3"):
+        mod_run.simulate(arguments(6), environment(tmp_path))
+    assert [tmax for _, tmax in fake.runs[2:]] == ["50n", "2n", "1n", "0.5n"]
