@@ -49,6 +49,9 @@ let ron_p1_kohm = ra/2/1e3
 let ron_p2_kohm = (rb - ra/2)/1e3
 echo "ron_p1_kohm = $&ron_p1_kohm"
 echo "ron_p2_kohm = $&ron_p2_kohm"
+if ron_p1_kohm > 20 | ron_p2_kohm > 5
+  echo "switch_ron: above target at vcm"
+end
 
 * over the bottom plates' range, vcm - 0.2 V to vcm + 0.2 V
 let lo = vcmv - 0.2
@@ -62,9 +65,6 @@ let ron_p1_max_kohm = vecmax(rp1)
 let ron_p2_max_kohm = vecmax(rp2)
 echo "ron_p1_max_kohm = $&ron_p1_max_kohm"
 echo "ron_p2_max_kohm = $&ron_p2_max_kohm"
-if ron_p1_kohm > 20 | ron_p2_kohm > 5
-  echo "switch_ron: above target at vcm"
-end
 quit 0
 .endc
 .end
