@@ -133,7 +133,7 @@ xw16 dnb 0 cparasitic c=40f
 * d: the comparator's output wire
 xw17 d 0 cparasitic c=15f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-15
 .csparam tclk={tclk}
 .csparam t0={t0}
 .csparam tstop={t0+10.3*tclk}

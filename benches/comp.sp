@@ -42,7 +42,7 @@ xbp2 dout dbuf vddl vddl sg13_lv_pmos w=2u l=0.13u
 xwd q 0 cparasitic c=15f
 xwo dout 0 cparasitic c=50f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-15
 .csparam tclk={tclk}
 .csparam t0={t0}
 .csparam nclk={nclk}

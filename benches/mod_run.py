@@ -89,8 +89,10 @@ xdut vdd 0 inp inn tinp tinn vrefp vrefn vcm clk test tsel dout sdm
 xload dout 0 cparasitic c=50f
 """
 
+# chgtol: the default 1e-14 C is more than the charge of a latch node (a few fF), so a step in which
+# the comparator's latch jumps to its other state passed the truncation-error check at ff_hot
 CONTROL_HEAD = """
-.options method=gear
+.options method=gear chgtol=1e-15
 .control
 set wr_singlescale
 set wr_vecnames

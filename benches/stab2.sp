@@ -139,7 +139,7 @@ iz2p 0 g2p dc 0 ac 0
 iz2n 0 g2n dc 0 ac 0
 iz2c 0 c2x dc 0 ac 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-15
 .csparam tstop={tstop} ts={ts} tclk={tclk} vsup={vdd} vcm_v={vcm_v} ntr={ntr}
 .control
 let fail = 0

@@ -1,0 +1,20 @@
+# Wrong comparator decisions at ff_hot
+
+Seen: in the first sign-off run, dc_mean read 0.0375 and test_offset_mode 0.0457 at ff_hot (limit
+0.01), against 0.0019 and 0 at tt. The bits had long runs of one sign, u2 swung to +-1.1 V, and
+about one decision in five was wrong: the StrongARM decided correctly on the rising strobe, then
+flipped its latched outputs in a single 0.15 ns step while CLK fell and p1 was still high. The NAND
+latch took the new state, so the DAC fed the wrong sign for the whole of phase 2.
+
+Cause: the simulator, not the circuit. With the strobe high the StrongARM is latched, its inputs
+carry no current and neither a1 nor a2 can be pulled up, so nothing in the circuit can flip it.
+ngspice's truncation-error check takes a node's charge against chgtol, 1e-14 C by default, while a
+latch node holds only about 2-3e-15 C (2 fF at 1.32 V). A step in which such a node jumps between
+its two stable states therefore passes. Looser tolerances (reltol 3e-3, trtol 20) made the same
+kind of wrong decisions at tt (docs/notes/mod-run-time.md).
+
+Fix: the modulator runs set chgtol = 1e-15. From the same state at ff_hot, the decisions then
+agree with a run at 1e-16 and u2 agrees within 1 mV, for 1.75 times the time points. Rerun at ff_hot:
+dc_mean 4.3e-5 and test_offset_mode 0, with 7 restarts each where there were 10 and 7. The
+comparator, clock generator and stab2 benches also take chgtol = 1e-15 (comp at ss_cold 1.82 ns
+from 1.74 ns).
