@@ -7,7 +7,10 @@ CONFIG ?= signoff/ophrel.toml
 BENCH ?= mod_tt
 CORNER ?= tt
 
-.PHONY: run test unit signoff sim pending lock ron range clean
+.PHONY: setup run test unit signoff sim pending lock ron range clean
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # one modulator conversion at typical
 run:

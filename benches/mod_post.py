@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ophrel.modulator import mean_power, peak_differential, segment_figures  # noqa: E402
+from ophrel.modulator import (Clocks, mean_power, peak_differential, segment_figures,  # noqa: E402
+                              wrong_decisions)
 from ophrel.waves import WaveError, read_table  # noqa: E402
 
 
@@ -38,6 +39,11 @@ def main(argv=None):
             suffix = f"_{name}" if name else ""
             print(f"mean{suffix} = {figures['mean']:.6f}")
             print(f"err{suffix} = {figures['err']:.6f}")
+            first = segment * 256 + 1
+            wrong = wrong_decisions(table, Clocks(table, vdd), first, first + 255, vdd)
+            print(f"wrong{suffix} = {len(wrong)}")
+            if wrong:
+                print(f"mod_post: decisions against u2 in clocks {wrong[:8]}", file=sys.stderr)
             if args.swing:
                 for index in (1, 2):
                     peak = peak_differential(table, f"u{index}p", f"u{index}n",

@@ -89,10 +89,11 @@ xdut vdd 0 inp inn tinp tinn vrefp vrefn vcm clk test tsel dout sdm
 xload dout 0 cparasitic c=50f
 """
 
-# chgtol: the default 1e-14 C is more than the charge of a latch node (a few fF), so a step in which
-# the comparator's latch jumps to its other state passed the truncation-error check at ff_hot
+# chgtol: a latch node holds only 2-3e-15 C, so with the default 1e-14 C (and still a few times in
+# 256 clocks with 1e-15) a step in which the comparator's latch jumped to its other state passed the
+# truncation-error check
 CONTROL_HEAD = """
-.options method=gear chgtol=1e-15
+.options method=gear chgtol=1e-16
 .control
 set wr_singlescale
 set wr_vecnames

@@ -62,6 +62,20 @@ def bits(table, clocks, first, last, vdd):
     return np.where(levels > vdd / 2, 1.0, -1.0)
 
 
+def wrong_decisions(table, clocks, first, last, vdd, margin=0.01, lead=5e-9):
+    """Clocks first..last whose bit disagrees with the sign of u2p - u2n just before CLK rises.
+
+    The comparator strobes on p1, shortly after CLK rises, and its bit is read on the falling
+    edge, so a bit against an input of more than `margin` volts is a wrong decision.
+    """
+    sampled = bits(table, clocks, first, last, vdd)
+    time = clocks.time
+    u2 = column(table, "u2p") - column(table, "u2n")
+    before = value_at(time, u2, np.array([clocks.start(n) for n in range(first, last + 1)]) - lead)
+    wrong = (np.abs(before) > margin) & (np.sign(before) != sampled)
+    return [first + int(index) for index in np.flatnonzero(wrong)]
+
+
 def window(table, t_start, t_stop):
     time = column(table, "time")
     if t_stop > time[-1] * (1 + 1e-9) or t_start < time[0]:

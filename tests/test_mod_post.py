@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from loop import bit_waveform, ideal_bits, square_clock
-from test_modulator import PERIOD, VDD, write_table
+from test_modulator import PERIOD, VDD, decision_table, write_table
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "mod_post.py"
 
@@ -16,15 +16,22 @@ def run(args, folder):
 
 
 def test_prints_figures(tmp_path):
-    time, clk = square_clock(PERIOD, 256, VDD)
-    stream = ideal_bits(1 / 11)
-    write_table(tmp_path / "mod.txt", {"time": time, "clk": clk,
-                                       "dout": bit_waveform(time, stream, PERIOD, VDD)})
+    write_table(tmp_path / "mod.txt", decision_table(ideal_bits(1 / 11)))
     result = run(["--target", "1/11"], tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["mean"]) == __import__("pytest").approx(1 / 11, abs=2e-4)
     assert float(figures["err"]) < 2e-4
+    assert figures["wrong"] == "0"
+
+
+def test_prints_a_wrong_decision(tmp_path):
+    write_table(tmp_path / "mod.txt", decision_table(ideal_bits(1 / 11), flip=97))
+    result = run(["--target", "1/11"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["wrong"] == "1"
+    assert "[98]" in result.stderr
 
 
 def test_missing_file_fails(tmp_path):

@@ -149,3 +149,56 @@ def test_missing_column_fails(tmp_path):
     write_table(path, {"time": time, "clk": clk})
     with pytest.raises(WaveError):
         segment_figures(read_table(path), VDD, 0, 0.0)
+
+
+def decision_table(stream, flip=None, lag=50e-9):
+    """CLK, DOUT and u2 of an ideal loop; u2 holds the value the next bit is decided on."""
+    time, clk = square_clock(PERIOD, len(stream) + 1, VDD)
+    dout_bits = stream.copy()
+    if flip is not None:
+        dout_bits[flip] = -dout_bits[flip]
+    # u2 between rising edges n-1 and n is +-0.1 V with the sign of bit n (the edge at 5 us is n = 0)
+    index = np.floor((time - 5e-6 - 50e-9) / PERIOD).astype(int) + 1
+    index = np.clip(index, 0, len(stream) - 1)
+    u2 = 0.1 * stream[index]
+    return {"time": time, "clk": clk, "dout": bit_waveform(time, dout_bits, PERIOD, VDD, lag=lag),
+            "u2p": VDD / 2 + u2 / 2, "u2n": VDD / 2 - u2 / 2}
+
+
+def test_no_wrong_decision_in_an_ideal_loop():
+    from ophrel.modulator import wrong_decisions
+    stream = ideal_bits(1 / 11)
+    table = decision_table(stream)
+    assert wrong_decisions(table, Clocks(table, VDD), 1, 256, VDD) == []
+
+
+def test_a_flipped_bit_is_found_in_its_clock():
+    from ophrel.modulator import wrong_decisions
+    stream = ideal_bits(1 / 11)
+    table = decision_table(stream, flip=97)
+    assert wrong_decisions(table, Clocks(table, VDD), 1, 256, VDD) == [98]
+
+
+def test_a_bit_read_one_clock_late_is_wrong_wherever_the_bits_change():
+    from ophrel.modulator import wrong_decisions
+    stream = ideal_bits(1 / 11)
+    table = decision_table(stream, lag=50e-9 + PERIOD)
+    wrong = wrong_decisions(table, Clocks(table, VDD), 2, 256, VDD)
+    changes = int(np.sum(stream[1:256] != stream[0:255]))
+    assert len(wrong) == changes
+
+
+def test_small_inputs_are_not_judged():
+    from ophrel.modulator import wrong_decisions
+    stream = ideal_bits(1 / 11)
+    table = decision_table(stream, flip=97)
+    assert wrong_decisions(table, Clocks(table, VDD), 1, 256, VDD, margin=0.2) == []
+
+
+def test_decisions_without_u2_fail():
+    from ophrel.modulator import wrong_decisions
+    stream = ideal_bits(1 / 11)
+    table = decision_table(stream)
+    del table["u2n"]
+    with pytest.raises((WaveError, KeyError)):
+        wrong_decisions(table, Clocks(table, VDD), 1, 256, VDD)

@@ -11,10 +11,13 @@ carry no current and neither a1 nor a2 can be pulled up, so nothing in the circu
 ngspice's truncation-error check takes a node's charge against chgtol, 1e-14 C by default, while a
 latch node holds only about 2-3e-15 C (2 fF at 1.32 V). A step in which such a node jumps between
 its two stable states therefore passes. Looser tolerances (reltol 3e-3, trtol 20) made the same
-kind of wrong decisions at tt (docs/notes/mod-run-time.md).
+kind of wrong decisions at tt (note: modulator run time over its budget).
 
-Fix: the modulator runs set chgtol = 1e-15. From the same state at ff_hot, the decisions then
-agree with a run at 1e-16 and u2 agrees within 1 mV, for 1.75 times the time points. Rerun at ff_hot:
-dc_mean 4.3e-5 and test_offset_mode 0, with 7 restarts each where there were 10 and 7. The
-comparator, clock generator and stab2 benches also take chgtol = 1e-15 (comp at ss_cold 1.82 ns
-from 1.74 ns).
+Fix: the modulator runs set chgtol = 1e-16. From the same state at ff_hot, 1e-15 and 1e-16 give
+the same decisions and u2 within 1 mV, for 1.75 and 2.6 times the time points of the default. A
+whole sign-off run with 1e-15 brought ff_hot to dc_mean 4.3e-5 and test_offset_mode 0, but left one
+wrong decision in mod_dc at ss_cold (clock 98, u2 at +74 mV), which alone moved dc_mean to 0.0129;
+a bit in the middle of the window weighs about 0.01. mod_post now prints `wrong`, the number of
+clocks whose bit is against the sign of u2 (by more than 10 mV) just before CLK rises. The
+comparator, clock generator and stab2 benches take chgtol = 1e-15 (comp at ss_cold 1.82 ns from
+1.74 ns).

@@ -1,9 +1,12 @@
 # Modulator run time over its 8 core-minute budget
 
-Seen: one 256-clock modulator run takes 16.9 minutes at ss_cold (mod_dc, 14 restarts) and 18.4
-minutes at tt (mod_tt, 21 restarts), with seven other simulations on the machine's 8 cores. The
-design review budgets 8 core-minutes a run. Alone on the machine a clock takes about 2.3 s (270
-time points of about 8.5 ms), under full load about three times as long.
+Seen: one 256-clock modulator run took 16.9 minutes at ss_cold (mod_dc, 14 restarts) and 18.4
+minutes at tt (mod_tt, 21 restarts) with the default charge tolerance, beside seven other
+simulations on the machine's 8 cores. With chgtol 1e-16, which the comparator's latch needs (note:
+wrong comparator decisions at ff_hot), mod_dc at ss_cold took 20.8 minutes beside two other
+simulations, with no stop. The design review budgets 8 core-minutes a run. Alone on the machine a
+clock took about 2.3 s with the default tolerance (270 time points of about 8.5 ms), under full
+load about three times as long.
 
 Cause: about 300 PSP devices are evaluated at every time point, and the clock edges, the
 comparator's decision and the DAC switching set small steps in every clock. Each restart after a
