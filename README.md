@@ -47,13 +47,16 @@ scm, st), so the signal path keeps a single switch.
 ## Results
 
 All figures are from the schematic, with junction areas and estimated wire loads: nothing is drawn
-or extracted yet. They come from `signoff run signoff/ophrel.toml` on commit 1e79195 (2026-12-23),
-and the table was printed from that run's `spec/values.csv` by `docs/results_table.py`. The
-offset row is |mean| + 3 sigma of 40 mismatch samples at tt, and the rows of the modulator on
-transistors are 256-clock runs of the whole circuit from power-up. ngspice stops now and then at a
-clock edge with the kit's compiled device models, so `benches/mod_run.py` runs each conversion in
-pieces: after a stop the next piece starts from every node voltage of the last phase 2 reached,
-and the clock that stopped is run again with a smaller time step.
+or extracted yet. They come from the `signoff run signoff/ophrel.toml` that `.ci/run` made on a
+clean clone of commit 1452bf7 (2026-12-23, verdict SIGNOFF OPEN), and the table was printed from
+that run's `spec/values.csv` by `docs/results_table.py`. The offset row is the mean -3 sigma to
+mean +3 sigma of 40 mismatch samples at tt. The rows of the modulator on transistors are 256-clock
+runs of the whole circuit from power-up. ngspice stops now and then at a clock edge with the kit's
+compiled device models, so `benches/mod_run.py` runs each conversion in pieces: after a stop the
+next piece starts from every node voltage of the last phase 2 reached, and the clock that stopped
+is run again with a smaller time step. The decisions rows count bits against the sign of the
+comparator's input, the mark of a latch flipped by the simulator (see the note on wrong
+comparator decisions at ff_hot).
 
 | row | limit | unit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -64,11 +67,11 @@ and the clock that stopped is run again with a smaller time step.
 | noise_stretch | <= 12 | uVrms | 13.05 | 12.31 | 14.58 | missed (stretch) |
 | ota1_gain | >= 60 | dB | 73.67 | 73.67 | 71.23 | met |
 | settle | <= 700 | ns | 435.1 | 570.4 | 331.3 | met |
-| dc_mean | <= 0.01 |  | 0.002643 | 0.01291 | 4.3e-05 | missed |
-| function_tt | <= 0.01 |  | 0.000158 |  |  | met |
-| swing1 | <= 0.68 | V | 0.576 |  |  | met |
-| swing2 | <= 0.68 | V | 0.3925 |  |  | met |
-| power | <= 260 | uW | 94.98 |  |  | met |
+| dc_mean | <= 0.01 |  | 4.3e-05 | 4.3e-05 | 0.005488 | met |
+| function_tt | <= 0.01 |  | 0 |  |  | met |
+| swing1 | <= 0.68 | V | 0.5743 |  |  | met |
+| swing2 | <= 0.68 | V | 0.39 |  |  | met |
+| power | <= 260 | uW | 95.01 |  |  | met |
 | offset | >= -6 and <= 6 | mV | -1.085 to 0.8375 |  |  | met |
 | ota1_pm | >= 60 | deg | 75.5 | 78.51 | 70.16 | met |
 | ota1_cm_pm | >= 45 | deg | 57.69 | 59.73 | 55.07 | met |
@@ -81,11 +84,11 @@ and the clock that stopped is run again with a smaller time step.
 | flow_hold | >= 0 | ns |  |  |  | not built yet |
 | flow_drc | <= 0 |  |  |  |  | not built yet |
 | test_offset_mode | <= 0.01 |  | 0 | 0 | 0 | met |
-| test_level_mode | <= 0.01 |  | 4.3e-05 | 0.000115 | 0.000273 | met |
-| decisions_dc | <= 0 |  |  |  |  | not built yet |
-| decisions_tt | <= 0 |  |  |  |  | not built yet |
-| decisions_test_cm | <= 0 |  |  |  |  | not built yet |
-| decisions_test_dc | <= 0 |  |  |  |  | not built yet |
+| test_level_mode | <= 0.01 |  | 4.3e-05 | 0.000115 | 4.3e-05 | met |
+| decisions_dc | <= 0 |  | 0 | 0 | 0 | met |
+| decisions_tt | <= 0 |  | 0 |  |  | met |
+| decisions_test_cm | <= 0 |  | 0 | 0 | 0 | met |
+| decisions_test_dc | <= 0 |  | 0 | 0 | 0 | met |
 | ota1_input_range | >= 1 |  | 1 | 1 | 1 | met |
 | int2_settle | <= 700 | ns | 464.3 | 644.4 | 314.6 | met |
 | comparator_time | <= 50 | ns | 0.698 | 1.822 | 0.402 | met |
@@ -95,14 +98,10 @@ and the clock that stopped is run again with a smaller time step.
 | early_switch | >= 3 and <= 8 | ns | 4.21 | 5.04 | 4.08 | met |
 | clock_gating | >= 1 |  | 1 | 1 | 1 | met |
 
-That run simulated the modulator with a charge tolerance of 1e-15 and missed dc_mean at ss_cold
-through one wrong comparator decision (see the note on wrong comparator decisions at ff_hot). The
-modulator runs now use 1e-16: mod_dc at ss_cold alone (`signoff sim`, beside two other
-simulations) then gives 4.3e-5 with no wrong decision.
-
-One modulator run at ss_cold (mod_dc, 256 clocks, chgtol 1e-16) took 20.8 minutes in that
-`signoff sim` run. The design review budgets 8 core-minutes, so that budget is not met (see the
-note on the modulator run time). The whole sign-off run took 29 minutes.
+One modulator run at ss_cold (mod_dc, 256 clocks) took 26.7 minutes in that run, beside seven
+other simulations on 8 cores, and 20.8 minutes in a `signoff sim` run beside two others. The
+design review budgets 8 core-minutes, so that budget is not met, and the whole CI run took 49
+minutes against its 30-minute aim (see the note on the modulator run time).
 
 ## Use
 

@@ -4,7 +4,8 @@ Seen: one 256-clock modulator run took 16.9 minutes at ss_cold (mod_dc, 14 resta
 minutes at tt (mod_tt, 21 restarts) with the default charge tolerance, beside seven other
 simulations on the machine's 8 cores. With chgtol 1e-16, which the comparator's latch needs (note:
 wrong comparator decisions at ff_hot), mod_dc at ss_cold took 20.8 minutes beside two other
-simulations, with no stop. The design review budgets 8 core-minutes a run. Alone on the machine a
+simulations, with no stop, and 26.7 minutes in CI beside seven others; the ten modulator runs of
+CI took 21 to 28 minutes each and the whole CI run 49 minutes. The design review budgets 8 core-minutes a run. Alone on the machine a
 clock took about 2.3 s with the default tolerance (270 time points of about 8.5 ms), under full
 load about three times as long.
 
