@@ -32,29 +32,33 @@ def main(argv=None):
     if len(names) != len(targets):
         parser.error("one name for each target")
 
+    # every figure is measured before any is printed, so a failed measure prints none
     try:
         table = read_table(path)
+        clocks = Clocks(table, vdd)
+        lines = []
         for segment, (target, name) in enumerate(zip(targets, names)):
             figures = segment_figures(table, vdd, segment, target)
             suffix = f"_{name}" if name else ""
-            print(f"mean{suffix} = {figures['mean']:.6f}")
-            print(f"err{suffix} = {figures['err']:.6f}")
+            lines.append(f"mean{suffix} = {figures['mean']:.6f}")
+            lines.append(f"err{suffix} = {figures['err']:.6f}")
             first = segment * 256 + 1
-            wrong = wrong_decisions(table, Clocks(table, vdd), first, first + 255, vdd)
-            print(f"wrong{suffix} = {len(wrong)}")
+            wrong = wrong_decisions(table, clocks, first, first + 255, vdd)
+            lines.append(f"wrong{suffix} = {len(wrong)}")
             if wrong:
                 print(f"mod_post: decisions against u2 in clocks {wrong[:8]}", file=sys.stderr)
             if args.swing:
                 for index in (1, 2):
                     peak = peak_differential(table, f"u{index}p", f"u{index}n",
                                              figures["t_start"], figures["t_stop"])
-                    print(f"u{index}_pk_v{suffix} = {peak:.5f}")
+                    lines.append(f"u{index}_pk_v{suffix} = {peak:.5f}")
             if args.power:
                 watts = mean_power(table, figures["t_start"], figures["t_stop"])
-                print(f"p_uw{suffix} = {watts * 1e6:.3f}")
+                lines.append(f"p_uw{suffix} = {watts * 1e6:.3f}")
     except (WaveError, KeyError) as error:
         print(f"mod_post: {error}", file=sys.stderr)
         return 1
+    print("\n".join(lines))
     return 0
 
 

@@ -354,7 +354,8 @@ def main(argv=None):
     post += ["--swing"] if args.swing else []
     post += ["--power"] if args.power else []
     status = mod_post.main(post)
-    print(f"restarts = {retries}")
+    if status == 0:
+        print(f"restarts = {retries}")
     return status
 
 

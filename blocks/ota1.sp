@@ -1,7 +1,7 @@
 .subckt ota1 vdd vss inp inn outp outn ib cmc vbcm
 * bias reference, unit 4u/1u = 1.25 uA
 xm0 ib ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-* tail: 16 units, 20 uA, ~17 uA at ss_cold for slewing
+* tail: 16 units, 20 uA at tt, ~16 uA at ss_cold (bias 4.05 uA) for slewing
 xm1 tail ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 * pair: bulk to source for headroom at vcmi 0.3 V; wl 192 um2 for flicker (5.3 uV in band a device at
 * tt, 5.9 at ff_hot); its ~2 pF of gate at each virtual ground sets beta ~0.5 in phase 2

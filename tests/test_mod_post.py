@@ -38,3 +38,12 @@ def test_missing_file_fails(tmp_path):
     result = run(["--target", "0"], tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_a_failed_measure_prints_no_figure(tmp_path):
+    table = decision_table(ideal_bits(1 / 11))
+    del table["u2n"]
+    write_table(tmp_path / "mod.txt", table)
+    result = run(["--target", "1/11"], tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""

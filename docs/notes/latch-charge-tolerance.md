@@ -19,5 +19,8 @@ whole sign-off run with 1e-15 brought ff_hot to dc_mean 4.3e-5 and test_offset_m
 wrong decision in mod_dc at ss_cold (clock 98, u2 at +74 mV), which alone moved dc_mean to 0.0129;
 a bit in the middle of the window weighs about 0.01. mod_post now prints `wrong`, the number of
 clocks whose bit is against the sign of u2 (by more than 10 mV) just before CLK rises. The
-comparator, clock generator and stab2 benches take chgtol = 1e-15 (comp at ss_cold 1.82 ns from
-1.74 ns).
+comparator and clock-generator benches take chgtol = 1e-15 for the same latch and gate nodes (comp at
+ss_cold 1.82 ns from 1.74 ns). stab2 took it for another reason: in one sign-off run its clocked
+transient stopped with "timestep too small" at ss_cold, and with 1e-15 it ran through (79.6 and
+84.9 deg, as before). That stop is the one of the note on the modulator transient, and the tighter
+tolerance only moved it off this run; it is not a cure.
