@@ -49,7 +49,7 @@ scm, st), so the signal path keeps a single switch.
 All figures are from the schematic, with junction areas and estimated wire loads: nothing is drawn
 or extracted yet. They come from the `signoff run signoff/ophrel.toml` that `.ci/run` made on a
 clean clone of commit 1452bf7 (2026-12-23, verdict SIGNOFF OPEN), and the table was printed from
-that run's `spec/values.csv` by `docs/results_table.py`. The offset row is the mean -3 sigma to
+that run's `spec/values.csv` by `doc/results_table.py`. The offset row is the mean -3 sigma to
 mean +3 sigma of 40 mismatch samples at tt. The rows of the modulator on transistors are 256-clock
 runs of the whole circuit from power-up. ngspice stops now and then at a clock edge with the kit's
 compiled device models, so `benches/mod_run.py` runs each conversion in pieces: after a stop the
@@ -115,7 +115,7 @@ make test     # unit tests, the open items, then signoff run on every configurat
 
 `.ci/run` installs what the tests use and calls `make test`. Other targets: `make sim BENCH=settle
 CORNER=ss_cold` runs one testbench at one corner, `make pending` prints the open items, `make ron`
-and `make range` record the switch on-resistance and OTA1 input-range runs in `docs/runs/`.
+and `make range` record the switch on-resistance and OTA1 input-range runs in `doc/runs/`.
 
 The project needs ngspice (45), the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and
 pytest (`requirements.txt`), and the sign-off command `signoff`. `signoff` is the project's
@@ -128,8 +128,8 @@ everything that fails is listed in `signoff/pending`, with its best figure.
 | document | contents |
 |---|---|
 | doc/design_review.rst | design review of the plan: failing cases, severity and fixes |
-| docs/review.md | each review finding, the test or run that answers it, and its result |
-| docs/test-logic.md | the test logic's ports, counting and reading sequence (not built yet) |
-| docs/notes/ | one note for each design failure met, with its cause and fix |
-| docs/runs/ | recorded runs outside CI |
+| doc/review.md | each review finding, the test or run that answers it, and its result |
+| doc/test-logic.md | the test logic's ports, counting and reading sequence (not built yet) |
+| doc/notes/ | one note for each design failure met, with its cause and fix |
+| doc/runs/ | recorded runs outside CI |
 | signoff/pending | every unmet row and every part not built yet |
