@@ -18,6 +18,7 @@ from ophrel.noise import read_density, sampled_estimate  # noqa: E402
 from ophrel.waves import WaveError, read_table  # noqa: E402
 
 CIRCUIT = ROOT / "benches" / "noise_int1.inc"
+HARNESS = ROOT / "benches" / "int1_bench.inc"
 BIAS = ROOT / "blocks" / "bias.sp"
 TOP_PLATES = ("tp", "tn")
 BOTTOM_PLATES = ("bp", "bn")
@@ -134,6 +135,7 @@ echo "hold_trim_gn_mv = $&hold_gn_mv"
 echo "op_check_mv = $&dmax_mv"
 
 * density across c1, top minus bottom plate, differential
+alter vrp acmag = 1
 noise v(c1p, c1n) vrp dec {points} {f_start} {f_stop}
 setplot previous
 wrdata {table} onoise_spectrum
@@ -213,20 +215,42 @@ def capacitors(body, top, bottom):
     return found
 
 
+def plate_pairs(body):
+    """C1's plate nets a side found in one subcircuit's body, as ((top, bottom), (top, bottom)).
+
+    A schematic names them tp/bp and tn/bn; a flat extracted netlist keeps the schematic path with
+    underscores (xnet/tp becomes xnet_tp), so a shared prefix ending in '_' is accepted too.
+    """
+    nets = {word for line in body for word in line.split()[1:] if "=" not in word}
+    for prefix in sorted({net[:-2] for net in nets if net.endswith("tp")}):
+        if prefix and not prefix.endswith("_"):
+            continue
+        pairs = tuple((prefix + top, prefix + bottom) for top, bottom in zip(TOP_PLATES, BOTTOM_PLATES))
+        if all(capacitors(body, top, bottom) for top, bottom in pairs):
+            return pairs
+    return None
+
+
 def find_c1(netlist_text, cell="int1"):
-    """Instance path of the subcircuit holding C1 (from inside cell) and C1's cards a side."""
+    """C1's plate nets as probed from the cell's instance, and C1's cards a side.
+
+    Returns ((top, bottom) a side, e.g. ("xnet.tp", "xnet.bp") in a schematic or ("xnet_tp",
+    "xnet_bp") in a flat extracted netlist, and the capacitor cards a side.
+    """
     cells = subcircuits(netlist_text)
     if cell not in cells:
         raise BenchError(f"the netlist has no subcircuit {cell}")
     for name, (_, body) in cells.items():
-        sides = [capacitors(body, top, bottom) for top, bottom in zip(TOP_PLATES, BOTTOM_PLATES)]
-        if not all(sides):
+        pairs = plate_pairs(body)
+        if pairs is None:
             continue
+        sides = [capacitors(body, top, bottom) for top, bottom in pairs]
         if name == cell:
-            return "", sides
+            return pairs, sides
         for line in cells[cell][1]:
             if line.startswith("x") and line.split()[-1] == name:
-                return line.split()[0] + ".", sides
+                path = line.split()[0] + "."
+                return tuple((path + top, path + bottom) for top, bottom in pairs), sides
         raise BenchError(f"C1 sits in {name}, which {cell} does not instantiate directly")
     raise BenchError(f"no capacitor between {'/'.join(TOP_PLATES)} and {'/'.join(BOTTOM_PLATES)} in the netlist")
 
@@ -243,10 +267,9 @@ def c1_probe(sides):
     return lines
 
 
-def write_deck(folder, header, netlist, prefix, sides, points=20):
-    dut = f"xdut.{prefix}"
-    probes = [f"e{side} c1{side[-1]} 0 {dut}{top} {dut}{bottom} 1"
-              for side, top, bottom in zip(("c1p", "c1n"), TOP_PLATES, BOTTOM_PLATES)]
+def write_deck(folder, header, netlist, plates, sides, points=20):
+    probes = [f"e{side} c1{side[-1]} 0 xdut.{top} xdut.{bottom} 1"
+              for side, (top, bottom) in zip(("c1p", "c1n"), plates)]
     control = CONTROL.format(points=points, f_start=F_START, f_stop=F_STOP, table=TABLE)
     text = "\n".join([
         "noise: int1 held in phase 2, density across c1",
@@ -254,6 +277,7 @@ def write_deck(folder, header, netlist, prefix, sides, points=20):
         f".include {netlist}",
         f".include {BIAS}",
         f".include {CIRCUIT}",
+        f".include {HARNESS}",
         "* differential voltage across c1, top minus bottom plate",
         *probes,
         *c1_probe(sides),
@@ -321,8 +345,8 @@ def figures(log, table_path, temp_c):
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
-    prefix, sides = find_c1(Path(env["SIGNOFF_NETLIST"]).read_text())
-    deck = write_deck(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], prefix, sides)
+    plates, sides = find_c1(Path(env["SIGNOFF_NETLIST"]).read_text())
+    deck = write_deck(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], plates, sides)
     log = run_ngspice(deck)
     for name, value in figures(log, folder / TABLE, env["SIGNOFF_TEMP"]).items():
         print(f"{name} = {value:.4f}")

@@ -1,6 +1,7 @@
 ota1_gain: OTA1's differential DC gain inside a clocked int1, from its settled phase-2 levels
 .include blocks/int1.sp
 .include blocks/bias.sp
+.include benches/int1_bench.inc
 
 * x = 0, dn on even clocks and dp on odd ones, cycle origin mid phase 1. the gain comes from the
 * transient alone, so no held operating point can land on the solution with the pair off and the
@@ -8,72 +9,11 @@ ota1_gain: OTA1's differential DC gain inside a clocked int1, from its settled p
 * which offset, injection and leakage cancel. on the earlier held op and ac bench it agreed within 0.1 dB.
 * ib and vcmi come from the bias block, as in the modulator: its constant-gm loop raises the current
 * ~1.4x at ff_hot (review R5), which an ideal 5 uA sink hid (1.1 dB of gain there)
-.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 nclk=12
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vcm vcm_s 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
-rcm vcm_s vcm 50
-vrp vrp_s 0 dc {vcm_v + fs_v/2} pwl(0 0 1u {vcm_v + fs_v/2})
-rrp vrp_s vrefp 50
-vrn vrn_s 0 dc {vcm_v - fs_v/2} pwl(0 0 1u {vcm_v - fs_v/2})
-rrn vrn_s vrefn 50
-* bias block: ib1 into int1, ib2 into a copy of ota2's reference diode, vcmi to the top plates
-xbias vdd 0 ib ib2 vcmi bias
-xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 held=1 nclk=12
 vip ip_s 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
 rip ip_s inp 1k
 vin in_s 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
 rin in_s inn 1k
-vtp tinp 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
-vtn tinn 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
-
-* phases, 2 ns edges through 50 ohm; phase 1 is held during power-up
-vp1 p1_s 0 dc 0 pwl(0 0 1u {vdd} {t0+400n} {vdd} {t0+402n} 0 {t0+1403.125n} 0 {t0+1405.125n} {vdd} {t0+2353.125n} {vdd}) r={t0+400n}
-rp1 p1_s p1 50
-vp1b p1b_s 0 dc {vdd} pwl(0 0 {t0+400n} 0 {t0+402n} {vdd} {t0+1403.125n} {vdd} {t0+1405.125n} 0 {t0+2353.125n} 0) r={t0+400n}
-rp1b p1b_s p1b 50
-vsin sin_s 0 dc 0 pwl(0 0 1u {vdd} {t0+405n} {vdd} {t0+407n} 0 {t0+1408.125n} 0 {t0+1410.125n} {vdd} {t0+2358.125n} {vdd}) r={t0+405n}
-rsin sin_s sin 50
-vsinb sinb_s 0 dc {vdd} pwl(0 0 {t0+405n} 0 {t0+407n} {vdd} {t0+1408.125n} {vdd} {t0+1410.125n} 0 {t0+2358.125n} 0) r={t0+405n}
-rsinb sinb_s sinb 50
-vp2 p2_s 0 dc {vdd} pwl(0 0 {t0+426n} 0 {t0+428n} {vdd} {t0+1376n} {vdd} {t0+1378n} 0 {t0+2379.125n} 0) r={t0+426n}
-rp2 p2_s p2 50
-vp2b p2b_s 0 dc 0 pwl(0 0 1u {vdd} {t0+426n} {vdd} {t0+428n} 0 {t0+1376n} 0 {t0+1378n} {vdd} {t0+2379.125n} {vdd}) r={t0+426n}
-rp2b p2b_s p2b 50
-vdn dn_s 0 dc 0 pwl(0 0 {t0+431n} 0 {t0+433n} {vdd} {t0+1381n} {vdd} {t0+1383n} 0 {t0+4337.25n} 0) r={t0+431n}
-rdn dn_s dn 50
-vdnb dnb_s 0 dc {vdd} pwl(0 0 1u {vdd} {t0+431n} {vdd} {t0+433n} 0 {t0+1381n} 0 {t0+1383n} {vdd} {t0+4337.25n} {vdd}) r={t0+431n}
-rdnb dnb_s dnb 50
-vdp dp_s 0 dc {vdd} pwl(0 0 {t0+2384.125n} 0 {t0+2386.125n} {vdd} {t0+3334.125n} {vdd} {t0+3336.125n} 0 {t0+6290.375n} 0) r={t0+2384.125n}
-rdp dp_s dp 50
-vdpb dpb_s 0 dc 0 pwl(0 0 1u {vdd} {t0+2384.125n} {vdd} {t0+2386.125n} 0 {t0+3334.125n} 0 {t0+3336.125n} {vdd} {t0+6290.375n} {vdd}) r={t0+2384.125n}
-rdpb dpb_s dpb 50
-vscm scm 0 0
-vscmb scmb_s 0 dc {vdd} pwl(0 0 1u {vdd})
-rscmb scmb_s scmb 50
-vst st 0 0
-vstb stb_s 0 dc {vdd} pwl(0 0 1u {vdd})
-rstb stb_s stb 50
-
-* int1's own supply current (OTA1; the switches and cmfb draw none)
-vidd vdd vddi 0
-xdut vddi 0 inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm scmb st stb
-+ dp dpb dn dnb u1p u1n int1
-
-* stand-in for int2's input: c1' 0.5 pF a side sampling u1 in phase 1
-xlsp1 u1p sin lbp 0 sg13_lv_nmos w=1u l=0.13u
-xlsp2 u1p sinb lbp vdd sg13_lv_pmos w=2u l=0.13u
-xlsn1 u1n sin lbn 0 sg13_lv_nmos w=1u l=0.13u
-xlsn2 u1n sinb lbn vdd sg13_lv_pmos w=2u l=0.13u
-xlcp ltp lbp cap_cmim w=18.2u l=18.2u
-xlcn ltn lbn cap_cmim w=18.2u l=18.2u
-xltp1 ltp p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xltn1 ltn p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xlbp2 lbp p2 vcm 0 sg13_lv_nmos w=1u l=0.13u
-xlbn2 lbn p2 vcm 0 sg13_lv_nmos w=1u l=0.13u
-xltp2 ltp p2 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xltn2 ltn p2 vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xwp u1p 0 cparasitic c=20f
-xwn u1n 0 cparasitic c=20f
 
 * the delta of the virtual grounds is ~0.1 mV: tight tolerances keep its numerical error under 1%
 .options method=gear reltol=1e-5 vntol=1e-8 gmin=1e-15

@@ -1,6 +1,7 @@
 ota1_range: OTA1's DC gain in a clocked int1, input common mode at vcmi - 50 mV and vcmi + 50 mV
 .include blocks/int1.sp
 .include blocks/bias.sp
+.include benches/int1_bench.inc
 
 * review R6: the virtual ground settles to vcmi + vcm - (input common mode), plus the top-plate
 * switches' injection. a first run with the inputs at vcm finds that offset; the inputs then move
@@ -11,74 +12,12 @@ ota1_range: OTA1's DC gain in a clocked int1, input common mode at vcmi - 50 mV 
 * 16 clocks: only c1's charge restores the virtual grounds' common mode (~0.6 of the error left a
 * clock), and at ss_cold it leaves power-up ~0.3 V off
 
-.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 nclk=16 dcm=0
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vcm vcm_s 0 dc {vcm_v} pwl(0 0 1u {vcm_v})
-rcm vcm_s vcm 50
-vrp vrp_s 0 dc {vcm_v + fs_v/2} pwl(0 0 1u {vcm_v + fs_v/2})
-rrp vrp_s vrefp 50
-vrn vrn_s 0 dc {vcm_v - fs_v/2} pwl(0 0 1u {vcm_v - fs_v/2})
-rrn vrn_s vrefn 50
-* bias block: ib1 into int1, ib2 into a copy of ota2's reference diode, vcmi to the top plates
-xbias vdd 0 ib ib2 vcmi bias
-xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-* signal inputs at vcm + dcm through 1 kohm, tester inputs at vcm
+.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 held=1 nclk=16 dcm=0
+
+* signal inputs at vcm + dcm through 1 kohm
 vi i_s 0 dc {vcm_v + dcm} pwl(0 0 1u {vcm_v + dcm})
 rip i_s inp 1k
 rin i_s inn 1k
-rtp vcm tinp 1k
-rtn vcm tinn 1k
-
-* stand-in for int2's input: c1' 0.5 pF a side sampling u1 under sin, top plate to vcmi
-.subckt int2in vdd vss up un vcm vcmi p1 p2 sin sinb
-xlsp1 up sin lbp vss sg13_lv_nmos w=1u l=0.13u
-xlsp2 up sinb lbp vdd sg13_lv_pmos w=2u l=0.13u
-xlsn1 un sin lbn vss sg13_lv_nmos w=1u l=0.13u
-xlsn2 un sinb lbn vdd sg13_lv_pmos w=2u l=0.13u
-xlcp ltp lbp cap_cmim w=18.2u l=18.2u
-xlcn ltn lbn cap_cmim w=18.2u l=18.2u
-xltp1 ltp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xltn1 ltn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xlbp2 lbp p2 vcm vss sg13_lv_nmos w=1u l=0.13u
-xlbn2 lbn p2 vcm vss sg13_lv_nmos w=1u l=0.13u
-xltp2 ltp p2 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xltn2 ltn p2 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xwp up vss cparasitic c=20f
-xwn un vss cparasitic c=20f
-.ends
-
-* phases, 2 ns edges through 50 ohm; phase 1 is held during power-up
-vp1 p1_s 0 dc 0 pwl(0 0 1u {vdd} {t0+400n} {vdd} {t0+402n} 0 {t0+1403.125n} 0 {t0+1405.125n} {vdd} {t0+2353.125n} {vdd}) r={t0+400n}
-rp1 p1_s p1 50
-vp1b p1b_s 0 dc {vdd} pwl(0 0 {t0+400n} 0 {t0+402n} {vdd} {t0+1403.125n} {vdd} {t0+1405.125n} 0 {t0+2353.125n} 0) r={t0+400n}
-rp1b p1b_s p1b 50
-vsin sin_s 0 dc 0 pwl(0 0 1u {vdd} {t0+405n} {vdd} {t0+407n} 0 {t0+1408.125n} 0 {t0+1410.125n} {vdd} {t0+2358.125n} {vdd}) r={t0+405n}
-rsin sin_s sin 50
-vsinb sinb_s 0 dc {vdd} pwl(0 0 {t0+405n} 0 {t0+407n} {vdd} {t0+1408.125n} {vdd} {t0+1410.125n} 0 {t0+2358.125n} 0) r={t0+405n}
-rsinb sinb_s sinb 50
-vp2 p2_s 0 dc {vdd} pwl(0 0 {t0+426n} 0 {t0+428n} {vdd} {t0+1376n} {vdd} {t0+1378n} 0 {t0+2379.125n} 0) r={t0+426n}
-rp2 p2_s p2 50
-vp2b p2b_s 0 dc 0 pwl(0 0 1u {vdd} {t0+426n} {vdd} {t0+428n} 0 {t0+1376n} 0 {t0+1378n} {vdd} {t0+2379.125n} {vdd}) r={t0+426n}
-rp2b p2b_s p2b 50
-vdn dn_s 0 dc 0 pwl(0 0 {t0+431n} 0 {t0+433n} {vdd} {t0+1381n} {vdd} {t0+1383n} 0 {t0+4337.25n} 0) r={t0+431n}
-rdn dn_s dn 50
-vdnb dnb_s 0 dc {vdd} pwl(0 0 1u {vdd} {t0+431n} {vdd} {t0+433n} 0 {t0+1381n} 0 {t0+1383n} {vdd} {t0+4337.25n} {vdd}) r={t0+431n}
-rdnb dnb_s dnb 50
-vdp dp_s 0 dc {vdd} pwl(0 0 {t0+2384.125n} 0 {t0+2386.125n} {vdd} {t0+3334.125n} {vdd} {t0+3336.125n} 0 {t0+6290.375n} 0) r={t0+2384.125n}
-rdp dp_s dp 50
-vdpb dpb_s 0 dc 0 pwl(0 0 1u {vdd} {t0+2384.125n} {vdd} {t0+2386.125n} 0 {t0+3334.125n} 0 {t0+3336.125n} {vdd} {t0+6290.375n} {vdd}) r={t0+2384.125n}
-rdpb dpb_s dpb 50
-vscm scm 0 0
-vscmb scmb_s 0 dc {vdd} pwl(0 0 1u {vdd})
-rscmb scmb_s scmb 50
-vst st 0 0
-vstb stb_s 0 dc {vdd} pwl(0 0 1u {vdd})
-rstb stb_s stb 50
-
-
-xdut vdd 0 inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm scmb st stb
-+ dp dpb dn dnb u1p u1n int1
-xl vdd 0 u1p u1n vcm vcmi p1 p2 sin sinb int2in
 
 * the delta of the virtual grounds is ~0.1 mV: tight tolerances keep its numerical error under 1%
 .options method=gear reltol=1e-5 vntol=1e-8 gmin=1e-15

@@ -1,70 +1,13 @@
 stab1: ota1 loop gain in both phases, differential and common mode, with int1's network and int2's load
 .include blocks/int1.sp
 .include blocks/bias.sp
-.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 nclk=10
+.include benches/int1_bench.inc
+.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 held=0 nclk=10
 
-* stand-in for int2's input: c1' 0.5 pF a side sampling u1 under sin, top plate to vcmi
-.subckt int2in vdd vss up un vcm vcmi p1 p2 sin sinb
-xlsp1 up sin lbp vss sg13_lv_nmos w=1u l=0.13u
-xlsp2 up sinb lbp vdd sg13_lv_pmos w=2u l=0.13u
-xlsn1 un sin lbn vss sg13_lv_nmos w=1u l=0.13u
-xlsn2 un sinb lbn vdd sg13_lv_pmos w=2u l=0.13u
-xlcp ltp lbp cap_cmim w=18.2u l=18.2u
-xlcn ltn lbn cap_cmim w=18.2u l=18.2u
-xltp1 ltp p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xltn1 ltn p1 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xlbp2 lbp p2 vcm vss sg13_lv_nmos w=1u l=0.13u
-xlbn2 lbn p2 vcm vss sg13_lv_nmos w=1u l=0.13u
-xltp2 ltp p2 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xltn2 ltn p2 vcmi vss sg13_lv_nmos w=1u l=0.13u
-xwp up vss cparasitic c=20f
-xwn un vss cparasitic c=20f
-.ends
-
-* ---- clocked run: the real int1, x = 0, dn on even clocks and dp on odd ones (as ota1_gain) ----
-* pwl sources only, so op and ac see this copy unpowered; it sets the levels the holds must match
-vddt vddt 0 pwl(0 0 1u {vdd})
-vcmt vcmt_s 0 pwl(0 0 1u {vcm_v})
-rcmt vcmt_s vcmt 50
-vrpt vrpt_s 0 pwl(0 0 1u {vcm_v + fs_v/2})
-rrpt vrpt_s vrpt 50
-vrnt vrnt_s 0 pwl(0 0 1u {vcm_v - fs_v/2})
-rrnt vrnt_s vrnt 50
-ript vcmt ipt 1k
-rint vcmt int 1k
-rtpt vcmt tpt 1k
-rtnt vcmt tnt 1k
-vp1 p1_s 0 pwl(0 0 1u {vdd} {t0+400n} {vdd} {t0+402n} 0 {t0+1403.125n} 0 {t0+1405.125n} {vdd} {t0+2353.125n} {vdd}) r={t0+400n}
-rp1 p1_s p1 50
-vp1b p1b_s 0 pwl(0 0 {t0+400n} 0 {t0+402n} {vdd} {t0+1403.125n} {vdd} {t0+1405.125n} 0 {t0+2353.125n} 0) r={t0+400n}
-rp1b p1b_s p1b 50
-vsin sin_s 0 pwl(0 0 1u {vdd} {t0+405n} {vdd} {t0+407n} 0 {t0+1408.125n} 0 {t0+1410.125n} {vdd} {t0+2358.125n} {vdd}) r={t0+405n}
-rsin sin_s sin 50
-vsinb sinb_s 0 pwl(0 0 {t0+405n} 0 {t0+407n} {vdd} {t0+1408.125n} {vdd} {t0+1410.125n} 0 {t0+2358.125n} 0) r={t0+405n}
-rsinb sinb_s sinb 50
-vp2 p2_s 0 pwl(0 0 {t0+426n} 0 {t0+428n} {vdd} {t0+1376n} {vdd} {t0+1378n} 0 {t0+2379.125n} 0) r={t0+426n}
-rp2 p2_s p2 50
-vp2b p2b_s 0 pwl(0 0 1u {vdd} {t0+426n} {vdd} {t0+428n} 0 {t0+1376n} 0 {t0+1378n} {vdd} {t0+2379.125n} {vdd}) r={t0+426n}
-rp2b p2b_s p2b 50
-vdn dn_s 0 pwl(0 0 {t0+431n} 0 {t0+433n} {vdd} {t0+1381n} {vdd} {t0+1383n} 0 {t0+4337.25n} 0) r={t0+431n}
-rdn dn_s dn 50
-vdnb dnb_s 0 pwl(0 0 1u {vdd} {t0+431n} {vdd} {t0+433n} 0 {t0+1381n} 0 {t0+1383n} {vdd} {t0+4337.25n} {vdd}) r={t0+431n}
-rdnb dnb_s dnb 50
-vdp dp_s 0 pwl(0 0 {t0+2384.125n} 0 {t0+2386.125n} {vdd} {t0+3334.125n} {vdd} {t0+3336.125n} 0 {t0+6290.375n} 0) r={t0+2384.125n}
-rdp dp_s dp 50
-vdpb dpb_s 0 pwl(0 0 1u {vdd} {t0+2384.125n} {vdd} {t0+2386.125n} 0 {t0+3334.125n} 0 {t0+3336.125n} {vdd} {t0+6290.375n} {vdd}) r={t0+2384.125n}
-rdpb dpb_s dpb 50
-vstb stb_s 0 pwl(0 0 1u {vdd})
-rstb stb_s stb 50
-rst st 0 50
-rscmb stb_s scmb 50
-rscm scm 0 50
-xbt vddt 0 ib1t ib2t vcmit bias
-* ib2 into a copy of ota2's reference diode
-xd2t ib2t ib2t vddt vddt sg13_lv_pmos w=8u l=1u ng=2
-xt vddt 0 ipt int tpt tnt vcmt vrpt vrnt vcmit ib1t p1 p1b p2 p2b sin sinb scm scmb st stb
-+ dp dpb dn dnb otp otn int1
-xlt vddt 0 otp otn vcmt vcmit p1 p2 sin sinb int2in
+* clocked run: the real int1, x = 0 (as ota1_gain); held = 0, so op and ac see this copy unpowered,
+* and it sets the levels the holds must match
+rip vcm inp 1k
+rin vcm inn 1k
 
 * ---- ac: one copy held in each phase, switches static; supply, vcm, references dc ----
 vdda vdda 0 {vdd}
@@ -74,8 +17,8 @@ vrpa vrpa_s 0 {vcm_v + fs_v/2}
 rrpa vrpa_s vrpa 50
 vrna vrna_s 0 {vcm_v - fs_v/2}
 rrna vrna_s vrna 50
-ria vcma ia 1k
-rib vcma ib 1k
+ria vcma ina 1k
+rib vcma inb 1k
 rta vcma ta 1k
 rtb vcma tb 1k
 
@@ -83,7 +26,7 @@ rtb vcma tb 1k
 xb1 vdda 0 ib11 ib21 vcmi1 bias
 xd21 ib21 ib21 vdda vdda sg13_lv_pmos w=8u l=1u ng=2
 xo1 vdda 0 a1n a1p o1p o1n ib11 c1y vbcm1 ota1
-xn1 vdda 0 ia ib ta tb vcma vrpa vrna vcmi1 vdda 0 0 vdda vdda 0 0 vdda 0 vdda 0 vdda 0 vdda
+xn1 vdda 0 ina inb ta tb vcma vrpa vrna vcmi1 vdda 0 0 vdda vdda 0 0 vdda 0 vdda 0 vdda 0 vdda
 + o1p o1n g1p g1n c1x vbcm1 int1net
 xl1 vdda 0 o1p o1n vcma vcmi1 vdda 0 vdda 0 int2in
 
@@ -91,7 +34,7 @@ xl1 vdda 0 o1p o1n vcma vcmi1 vdda 0 vdda 0 int2in
 xb2 vdda 0 ib12 ib22 vcmi2 bias
 xd22 ib22 ib22 vdda vdda sg13_lv_pmos w=8u l=1u ng=2
 xo2 vdda 0 a2n a2p o2p o2n ib12 c2y vbcm2 ota1
-xn2 vdda 0 ia ib ta tb vcma vrpa vrna vcmi2 0 vdda vdda 0 0 vdda 0 vdda 0 vdda vdda 0 0 vdda
+xn2 vdda 0 ina inb ta tb vcma vrpa vrna vcmi2 0 vdda vdda 0 0 vdda 0 vdda 0 vdda vdda 0 0 vdda
 + o2p o2n g2p g2n c2x vbcm2 int1net
 xl2 vdda 0 o2p o2n vcma vcmi2 0 vdda 0 vdda int2in
 
@@ -146,7 +89,7 @@ iz2c 0 c2x dc 0 ac 0
 let fail = 0
 
 * clocked run: levels over the last 20 ns of phase 1 and of phase 2 (a dp clock) of the last clock
-save v(xt.vgp) v(xt.vgn) v(xt.cmc) v(otp) v(otn)
+save v(xdut.vgp) v(xdut.vgn) v(xdut.cmc) v(u1p) v(u1n)
 tran 1n $&tstop 0 5n
 let kl = nclk - 1
 let e1b = t0 + kl*tclk + 395n
@@ -161,14 +104,14 @@ let vt2p = -1
 let vt2n = -1
 let ct2 = -1
 let ot2 = -1
-let ocm = (v(otp) + v(otn))/2
-meas tran vt1p avg v(xt.vgp) from=$&e1a to=$&e1b
-meas tran vt1n avg v(xt.vgn) from=$&e1a to=$&e1b
-meas tran ct1 avg v(xt.cmc) from=$&e1a to=$&e1b
+let ocm = (v(u1p) + v(u1n))/2
+meas tran vt1p avg v(xdut.vgp) from=$&e1a to=$&e1b
+meas tran vt1n avg v(xdut.vgn) from=$&e1a to=$&e1b
+meas tran ct1 avg v(xdut.cmc) from=$&e1a to=$&e1b
 meas tran ot1 avg ocm from=$&e1a to=$&e1b
-meas tran vt2p avg v(xt.vgp) from=$&e2a to=$&e2b
-meas tran vt2n avg v(xt.vgn) from=$&e2a to=$&e2b
-meas tran ct2 avg v(xt.cmc) from=$&e2a to=$&e2b
+meas tran vt2p avg v(xdut.vgp) from=$&e2a to=$&e2b
+meas tran vt2n avg v(xdut.vgn) from=$&e2a to=$&e2b
+meas tran ct2 avg v(xdut.cmc) from=$&e2a to=$&e2b
 meas tran ot2 avg ocm from=$&e2a to=$&e2b
 if vt1p < 0 | vt1n < 0 | ct1 < 0 | ot1 < 0 | vt2p < 0 | vt2n < 0 | ct2 < 0 | ot2 < 0
   echo "stab1: clocked run failed"

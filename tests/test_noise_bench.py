@@ -104,15 +104,15 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_c1_found_inside_its_network():
-    prefix, sides = bench.find_c1(NESTED)
-    assert prefix == "xnet."
+    plates, sides = bench.find_c1(NESTED)
+    assert plates == (("xnet.tp", "xnet.bp"), ("xnet.tn", "xnet.bn"))
     assert [len(cards) for cards in sides] == [2, 1]
     assert sides[1][0].endswith("l=18.2u")
 
 
 def test_c1_found_in_a_flat_netlist():
-    prefix, sides = bench.find_c1(FLAT)
-    assert prefix == ""
+    plates, sides = bench.find_c1(FLAT)
+    assert plates == (("tp", "bp"), ("tn", "bn"))
     assert sides == [["c1 tp bp 2p"], ["c2 tn bn 2.1p"]]
 
 
@@ -133,9 +133,30 @@ def test_netlist_without_c1_fails(netlist):
         bench.find_c1(netlist)
 
 
+def test_c1_found_under_extracted_names():
+    plates, sides = bench.find_c1((CASES / "int1_extracted_c1.spice").read_text())
+    assert plates == (("xnet_tp", "xnet_bp"), ("xnet_tn", "xnet_bn"))
+    assert [len(cards) for cards in sides] == [5, 3]
+    assert "c3 xnet_tp xnet_bp 0.6f" in sides[0]
+
+
+def test_extracted_deck_probes_flattened_plates(tmp_path):
+    plates, sides = bench.find_c1((CASES / "int1_extracted_c1.spice").read_text())
+    deck = bench.write_deck(tmp_path, "header.spice", "cells.spice", plates, sides).read_text()
+    assert "ec1p c1p 0 xdut.xnet_tp xdut.xnet_bp 1" in deck
+    assert "ec1n c1n 0 xdut.xnet_tn xdut.xnet_bn 1" in deck
+    assert "xdut.xnet.tp" not in deck
+
+
+def test_extracted_side_without_c1_fails():
+    text = (CASES / "int1_extracted_c1.spice").read_text().replace("xnet_tn xnet_bn", "xnet_tn vss")
+    with pytest.raises(bench.BenchError):
+        bench.find_c1(text)
+
+
 def test_deck_probes_both_plates(tmp_path):
-    _, sides = bench.find_c1(NESTED)
-    deck = bench.write_deck(tmp_path, "header.spice", "cells.spice", "xnet.", sides).read_text()
+    plates, sides = bench.find_c1(NESTED)
+    deck = bench.write_deck(tmp_path, "header.spice", "cells.spice", plates, sides).read_text()
     assert "ec1p c1p 0 xdut.xnet.tp xdut.xnet.bp 1" in deck
     assert "ec1n c1n 0 xdut.xnet.tn xdut.xnet.bn 1" in deck
     assert "noise v(c1p, c1n) vrp dec 20 0.5 100000000.0" in deck
