@@ -51,3 +51,9 @@ range:
 
 clean:
 	rm -rf build
+
+# the drawn first integrator (architecture: the drawn first integrator); the PNG: klayout -zz -r layout/int1_png.py
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
