@@ -145,6 +145,15 @@ def trunk_at(net, y):
     return entry[0]
 
 
+# track pitches: wide enough that the long parallel runs couple little
+GATE_PITCH, STRIP_PITCH, CHANNEL_PITCH = 1.0, 1.0, 2.0
+
+
+def apart(nets):
+    """track order: the n and p halves of a differential pair on opposite sides of the others"""
+    return sorted(nets, key=lambda n: (n.endswith("p"), not n.endswith("n"), n))
+
+
 class Row:
     """Fingers on one line: a tap strip, gate tracks (Metal1) below, drain and source tracks (Metal2) above."""
 
@@ -181,24 +190,24 @@ class Row:
         self.items.append(("res", um(one["values"]["w"]), um(one["values"]["l"]), one["nets"][0], one["nets"][1]))
 
     def gate_nets(self):
-        return sorted({item[4] for item in self.items if item[0] == "mos"})
+        return apart({item[4] for item in self.items if item[0] == "mos"})
 
     def strip_nets(self):
         nets = set()
         for item in self.items:
             nets |= {item[3], item[5]} if item[0] == "mos" else {item[3], item[4]}
-        return sorted(nets)
+        return apart(nets)
 
     def height(self):
         tall = max((item[1] for item in self.items if item[0] == "mos"), default=1.0)
-        return 2.0 + 0.7 * len(self.gate_nets()) + 0.8 + tall + 1.0 + 0.6 * len(self.strip_nets()) + 0.8
+        return 2.0 + GATE_PITCH * len(self.gate_nets()) + 0.8 + tall + 1.0 + STRIP_PITCH * len(self.strip_nets()) + 0.8
 
     def draw(self, x0, y0):
         gates, strips = self.gate_nets(), self.strip_nets()
-        gate_y = {net: y0 + 2.0 + 0.7 * k for k, net in enumerate(gates)}
-        ya = y0 + 2.0 + 0.7 * max(len(gates) - 1, 0) + 0.8
+        gate_y = {net: y0 + 2.0 + GATE_PITCH * k for k, net in enumerate(gates)}
+        ya = y0 + 2.0 + GATE_PITCH * max(len(gates) - 1, 0) + 0.8
         tall = max((item[1] for item in self.items if item[0] == "mos"), default=1.0)
-        strip_y = {net: ya + tall + 1.0 + 0.6 * k for k, net in enumerate(strips)}
+        strip_y = {net: ya + tall + 1.0 + STRIP_PITCH * k for k, net in enumerate(strips)}
         reach = {net: [] for net in gates}
         sreach = {net: [] for net in strips}
         x = x0
@@ -364,10 +373,10 @@ for g in groups:
 cap_nets.add("vss")
 for n in cap_nets:
     uses.setdefault(n, set()).add(("caps", "c"))
-left = [n for n in sorted(uses) if len(uses[n]) > 1 and n not in RIGHT]
-right_nets = [n for n in sorted(uses) if len(uses[n]) > 1 and n in RIGHT]
+left = [n for n in apart(uses) if len(uses[n]) > 1 and n not in RIGHT]
+right_nets = [n for n in apart(uses) if len(uses[n]) > 1 and n in RIGHT]
 
-SPINE = 0.8
+SPINE = 1.4
 for k, n in enumerate(left):
     trunks[n] = [-SPINE * (k + 1), 1e9, -1e9]
 
@@ -386,9 +395,9 @@ rights = [row.draw(x_rows, y0) for row, y0 in zip(rows, ylevels)]
 caps_channel_top = y_caps
 
 # cap channel
-chan_nets = sorted(cap_nets)
-chan_y = {n: caps_channel_top + 1.0 + 1.2 * k for k, n in enumerate(chan_nets)}
-cap_base = caps_channel_top + 1.0 + 1.2 * len(chan_nets) + 2.0
+chan_nets = apart(cap_nets)
+chan_y = {n: caps_channel_top + 1.0 + CHANNEL_PITCH * k for k, n in enumerate(chan_nets)}
+cap_base = caps_channel_top + 1.0 + CHANNEL_PITCH * len(chan_nets) + 2.0
 creach = {n: [] for n in chan_nets}
 
 
@@ -430,7 +439,6 @@ for c in range(cols):
             continue
         g = CORE[c - 1][r - 1]
         leftside = g == LEFT_GROUP[c - 1]
-        top_net, bottom_net = plates[g][:2]
         if leftside:
             box(TM1, ux - 0.6 - 1.0 - 2.0, uy + 7.0, ux + 1.0, uy + 11.0)
             box(M5, ux - 0.6 - 3.5 - 1.5, uy + 2.0, ux, uy + 6.0)

@@ -1,0 +1,23 @@
+# Drawn int1 settles slower than its 600 ns design target at ss_cold
+
+Seen: `settle` on the extracted int1 (drawn by `layout/int1.py`, LVS-matched against a copy of the
+schematic without its estimated wire loads) gave 607 ns at tt and 669 ns at ss_cold in the first
+cut, against 432 and 566 ns on the schematic; the limit is 700 ns, the design target 600 ns.
+
+Cause: the wiring capacitance was about ten times the schematic's 20 fF estimates: 244 fF on each
+virtual ground (79 fF of it between vgp and vgn), 266 fF on each first-stage output d1n/d1p (122 fF
+between them) and 310-350 fF on each output (102 fF between outp and outn). The tracks of each
+channel and the trunks of the spine were in name order, so each differential pair ran side by side
+over whole rows, 0.36 um apart.
+
+Fix: tracks and trunks are ordered with the n nets on one side and the p nets on the other, and
+the pitches widened (gate and drain tracks 1.0 um, trunks 1.4 um, capacitor channel 2.0 um). The
+couplings fell to 28 fF (vgp-vgn), 1 fF (d1n-d1p) and 8 fF (outp-outn); the wiring total from 3311
+to 2899 fF. `signoff sim` of settle on the extracted netlist then gave 493 ns at tt, 635 ns at
+ss_cold (316 ns of it slewing) and 379 ns at ff_hot: the limit holds with 9% margin at ss_cold, the
+600 ns target is still missed there by 35 ns.
+
+Open: the rest is the length of the rows (the load row is 450 um long because each of its 20
+fingers is 12 um long) and the wells and taps beside the gate tracks (vgn carries 54 fF to the
+pair's tail, vgp 35 fF). A two-row pair and load, and the pair's gate tracks shielded from the
+tap, are the next steps.
