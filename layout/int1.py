@@ -185,9 +185,10 @@ class Row:
             self.finger(w, l, d, g, s)
         self.finger(w, l, dummy, dummy, dummy)
 
-    def resistor(self, name):
+    def resistor(self, name, mirrored=False):
         one = take(name)
-        self.items.append(("res", um(one["values"]["w"]), um(one["values"]["l"]), one["nets"][0], one["nets"][1]))
+        a, b = one["nets"][:2]
+        self.items.append(("res", um(one["values"]["w"]), um(one["values"]["l"]), *((b, a) if mirrored else (a, b))))
 
     def gate_nets(self):
         return apart({item[4] for item in self.items if item[0] == "mos"})
@@ -301,19 +302,22 @@ def centroid(n):
 # rows, top down: switches (nmos, pmos), input pair, ota pmos, ota nmos
 
 ota, net, cmfb = "xota_", "xnet_", "xnet_xcmfb_"
+# first-stage outputs (d1n, d1p) and outputs nearest the spine, bias devices beyond
 n_ota = Row("n", "vss")
-n_ota.interleaved(ota + "xm3a", ota + "xm3b", "vss")
-n_ota.interleaved(ota + "xm4a", ota + "xm4b", "vss")
-for name in ("xm14", "xm11", "xm13", "xm16", "xm8", "xm6a", "xm6b"):
+for name in ("xm6a", "xm6b"):
     n_ota.device(ota + name)
 n_ota.resistor(ota + "xrza")
-n_ota.resistor(ota + "xrzb")
+n_ota.resistor(ota + "xrzb", mirrored=True)
+n_ota.interleaved(ota + "xm4a", ota + "xm4b", "vss")
+for name in ("xm8", "xm13", "xm16", "xm11", "xm14"):
+    n_ota.device(ota + name)
+n_ota.interleaved(ota + "xm3a", ota + "xm3b", "vss")
 
 p_ota = Row("p", "vdd")
-for name in ("xm0", "xm10", "xm15", "xm12", "xm1"):
+for name in ("xm9a", "xm9b"):
     p_ota.device(ota + name)
 p_ota.interleaved(ota + "xm7a", ota + "xm7b", "vdd")
-for name in ("xm9", "xm9a", "xm9b"):
+for name in ("xm9", "xm0", "xm10", "xm15", "xm12", "xm1"):
     p_ota.device(ota + name)
 
 pair = Row("p", ota + "tail")
@@ -351,7 +355,8 @@ for g, names in groups.items():
         take(name)
 plates = {g: DEVICES[groups[g][0]]["nets"] for g in groups}
 
-singles = [ota + "xcca", ota + "xccb"] + matching(cmfb + r"xc\w+")
+# in pairs a side, the second mirrored
+singles = [ota + "xcca", ota + "xccb", cmfb + "xcsp", cmfb + "xcsn", cmfb + "xcrp", cmfb + "xcrn"]
 
 rest = sorted(set(DEVICES) - placed - set(singles))
 if rest:
@@ -475,13 +480,16 @@ for k, n in enumerate(right_nets):
 
 # miller and cmfb capacitors, beyond the right spine
 x = x_right + SPINE * len(right_nets) + 4.0
-for name in singles:
+for k, name in enumerate(singles):
     one = take(name)
     side = um(one["values"]["w"])
     top_net, bottom_net = one["nets"][:2]
     pcell("cmim", {"w": one["values"]["w"], "l": one["values"]["l"]}, x + 0.6, cap_base + 0.6)
-    tm1_riser(x + 0.6 + 1.6, cap_base + 0.6 + 1.5, top_net)
-    m5_riser(x + 0.6 + side - 1.2, cap_base + 0.1, bottom_net)
+    near, far = x + 0.6 + 1.6, x + 0.6 + side - 1.2
+    if k % 2:
+        near, far = x + 0.6 + side - 1.6, x + 0.6 + 1.2
+    tm1_riser(near, cap_base + 0.6 + 1.5, top_net)
+    m5_riser(far, cap_base + 0.1, bottom_net)
     x += side + 1.2 + 4.0
 
 

@@ -11,13 +11,15 @@ channel and the trunks of the spine were in name order, so each differential pai
 over whole rows, 0.36 um apart.
 
 Fix: tracks and trunks are ordered with the n nets on one side and the p nets on the other, and
-the pitches widened (gate and drain tracks 1.0 um, trunks 1.4 um, capacitor channel 2.0 um). The
-couplings fell to 28 fF (vgp-vgn), 1 fF (d1n-d1p) and 8 fF (outp-outn); the wiring total from 3311
-to 2899 fF. `signoff sim` of settle on the extracted netlist then gave 493 ns at tt, 635 ns at
-ss_cold (316 ns of it slewing) and 379 ns at ff_hot: the limit holds with 9% margin at ss_cold, the
-600 ns target is still missed there by 35 ns.
+the pitches widened (gate and drain tracks 1.0 um, trunks 1.4 um, capacitor channel 2.0 um); the
+load row now starts with the second stage, the nulling resistors and the cascodes next to the
+spine, and the ota's pmos row with the injectors and the output sources, so that d1n, d1p, outp
+and outn run short. The couplings fell to 28 fF (vgp-vgn), 1 fF (d1n-d1p) and 8 fF (outp-outn);
+d1n/d1p carry 62/84 fF, vgp/vgn 200/218 fF, outp/outn 233/208 fF, and the wiring total fell from
+3311 to 2504 fF. `signoff run signoff/int1.toml` (settle on the extracted netlist) then gave
+480 ns at tt, 622 ns at ss_cold (308 ns of it slewing, on one sim run) and 365 ns at ff_hot: the
+limit holds with 11% margin at ss_cold; the 600 ns target is still missed there by 22 ns.
 
-Open: the rest is the length of the rows (the load row is 450 um long because each of its 20
-fingers is 12 um long) and the wells and taps beside the gate tracks (vgn carries 54 fF to the
-pair's tail, vgp 35 fF). A two-row pair and load, and the pair's gate tracks shielded from the
-tap, are the next steps.
+Open: the load row is still 450 um long (each of its 20 fingers is 12 um long), and vgn runs
+beside the pair's tap strip (54 fF to the tail, vgp 35 fF). A two-row pair and load, and the
+pair's gate tracks shielded from the tap, are the next steps.
