@@ -20,6 +20,12 @@ d1n/d1p carry 62/84 fF, vgp/vgn 200/218 fF, outp/outn 233/208 fF, and the wiring
 480 ns at tt, 622 ns at ss_cold (308 ns of it slewing, on one sim run) and 365 ns at ff_hot: the
 limit holds with 11% margin at ss_cold; the 600 ns target is still missed there by 22 ns.
 
+Where the rest goes (ss_cold, `signoff sim` of settle with the project's own copy of the extracted
+netlist, not committed): without the wiring capacitance on vgp and vgn it settles in 610 ns, without
+that on outp and outn in 601 ns; the schematic gives 566 ns. Much of outp's and outn's is the
+bottom plates of C2 and the Miller capacitors over the substrate, which the drawing cannot avoid
+with the top plates on the virtual grounds and za, zb.
+
 Open: the load row is still 450 um long (each of its 20 fingers is 12 um long), and vgn runs
 beside the pair's tap strip (54 fF to the tail, vgp 35 fF). A two-row pair and load, and the
 pair's gate tracks shielded from the tap, are the next steps.
