@@ -1,6 +1,5 @@
 import os
 import re
-import sys
 from itertools import combinations
 
 import pya
@@ -397,12 +396,12 @@ for n in right_nets:
     trunks[n] = [None, 1e9, -1e9]
 
 rights = [row.draw(x_rows, y0) for row, y0 in zip(rows, ylevels)]
-caps_channel_top = y_caps
+
 
 # cap channel
 chan_nets = apart(cap_nets)
-chan_y = {n: caps_channel_top + 1.0 + CHANNEL_PITCH * k for k, n in enumerate(chan_nets)}
-cap_base = caps_channel_top + 1.0 + CHANNEL_PITCH * len(chan_nets) + 2.0
+chan_y = {n: y_caps + 1.0 + CHANNEL_PITCH * k for k, n in enumerate(chan_nets)}
+cap_base = y_caps + 1.0 + CHANNEL_PITCH * len(chan_nets) + 2.0
 creach = {n: [] for n in chan_nets}
 
 
