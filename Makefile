@@ -23,7 +23,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration except the locked limits; the verdict is the last line of each
-signoff: pending
+signoff: pending layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

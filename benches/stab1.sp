@@ -38,6 +38,37 @@ xn2 vdda 0 ina inb ta tb vcma vrpa vrna vcmi2 0 vdda vdda 0 0 vdda 0 vdda 0 vdda
 + o2p o2n g2p g2n c2x vbcm2 int1net
 xl2 vdda 0 o2p o2n vcma vcmi2 0 vdda 0 vdda int2in
 
+* wiring of the drawn int1, from its extraction (signoff extract, C only): each net's total with the
+* coupling to its other side counted twice, the larger side on both. int1net and ota1 are the
+* schematic here, since the loop opens between them, so without these the margins would be those
+* of an undrawn block
+.subckt int1wires vss vgp vgn outp outn cmc tp tn bp bn d1n d1p za zb tail s3n s3p dcm vbc vbl vbcm
+xwvgp vgp vss cparasitic c=250f
+xwvgn vgn vss cparasitic c=250f
+xwoutp outp vss cparasitic c=240f
+xwoutn outn vss cparasitic c=240f
+xwcmc cmc vss cparasitic c=75f
+xwtp tp vss cparasitic c=100f
+xwtn tn vss cparasitic c=100f
+xwbp bp vss cparasitic c=235f
+xwbn bn vss cparasitic c=235f
+xwd1n d1n vss cparasitic c=85f
+xwd1p d1p vss cparasitic c=85f
+xwza za vss cparasitic c=100f
+xwzb zb vss cparasitic c=100f
+xwtail tail vss cparasitic c=180f
+xws3n s3n vss cparasitic c=70f
+xws3p s3p vss cparasitic c=70f
+xwdcm dcm vss cparasitic c=95f
+xwvbc vbc vss cparasitic c=75f
+xwvbl vbl vss cparasitic c=340f
+xwvbcm vbcm vss cparasitic c=70f
+.ends
+xw1 0 g1p g1n o1p o1n c1x xn1.tp xn1.tn xn1.bp xn1.bn xo1.d1n xo1.d1p xo1.za xo1.zb xo1.tail
++ xo1.s3n xo1.s3p xo1.dcm xo1.vbc xo1.vbl vbcm1 int1wires
+xw2 0 g2p g2n o2p o2n c2x xn2.tp xn2.tn xn2.bp xn2.bn xo2.d1n xo2.d1p xo2.za xo2.zb xo2.tail
++ xo2.s3n xo2.s3p xo2.dcm xo2.vbc xo2.vbl vbcm2 int1wires
+
 * dc holds, noiseless (review R3): the pair's gate leakage (~0.1-0.3 nA a side) would move a
 * teraohm hold by volts, so 100 Mohm to a level (pole ~300 Hz with c2) and 10 Gohm to the output
 * for the differential dc law; cmc 1 Gohm to a level and 2 Gohm to each output (negative cm feedback

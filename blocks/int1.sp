@@ -69,12 +69,4 @@ xmdnpn bp dn vrefn vss sg13_lv_nmos w=10u l=0.13u ng=5
 xmdnpp bp dnb vrefn vdd sg13_lv_pmos w=20u l=0.13u ng=10
 xmdnnn bn dn vrefp vss sg13_lv_nmos w=10u l=0.13u ng=5
 xmdnnp bn dnb vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=10
-
-* estimated wire loads
-xcpvgp vgp vss cparasitic c=20f
-xcpvgn vgn vss cparasitic c=20f
-xcpoutp outp vss cparasitic c=20f
-xcpoutn outn vss cparasitic c=20f
-xcpbp bp vss cparasitic c=20f
-xcpbn bn vss cparasitic c=20f
 .ends
