@@ -1,7 +1,7 @@
 .subckt ota2 vdd vss inp inn outp outn ib cmc vbcm
 * bias reference, unit 4u/1u = 1.25 uA as in ota1; 2.5 uA from ib2
 xm0 ib ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-* tail: 4 units, 5 ua; 2.5 ua a side slews cc 1 pf at 2.5 v/us
+* tail: 4 units, 5 ua; 2.5 ua a side slews cc 0.75 pf at 3.3 v/us
 xm1 tail ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 * pair: bulk to source for headroom at vcmi 0.3 v
 xm2a d1n inp tail tail sg13_lv_pmos w=8u l=2u ng=2
@@ -29,9 +29,10 @@ xm6a outp d1n vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xm6b outn d1p vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xm7a outp ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xm7b outn ib vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-* miller: cc 1 pf a side; rz ~ 73 kohm puts the zero past the ugf, pm >= 70 deg in phase 2
-xcca za outp cap_cmim w=26u l=26u
-xccb zb outn cap_cmim w=26u l=26u
-xrza za d1n vss rppd w=0.5u l=140u
-xrzb zb d1p vss rppd w=0.5u l=140u
+* miller: cc 0.75 pf a side, so that int2 settles 15% inside its 700 ns at ss_cold (1 pf took 644 ns);
+* rz ~ 91 kohm puts the zero past the ugf for pm >= 69 deg at ff_hot (73 kohm left 65 deg)
+xcca za outp cap_cmim w=22.5u l=22.5u
+xccb zb outn cap_cmim w=22.5u l=22.5u
+xrza za d1n vss rppd w=0.5u l=175u
+xrzb zb d1p vss rppd w=0.5u l=175u
 .ends
