@@ -81,35 +81,35 @@ xl5b vcm p1d vcm 0 sg13_lv_nmos w=1u l=0.13u
 xl6a vcm p1db vcm vddl sg13_lv_pmos w=2u l=0.13u
 xl6b vcm p1db vcm vddl sg13_lv_pmos w=2u l=0.13u
 
-* sin, scm, st: int1 sampling gates, 2u + 4u a side
-xl7a vcm sin vcm 0 sg13_lv_nmos w=2u l=0.13u
-xl7b vcm sin vcm 0 sg13_lv_nmos w=2u l=0.13u
-xl8a vcm sinb vcm vddl sg13_lv_pmos w=4u l=0.13u ng=2
-xl8b vcm sinb vcm vddl sg13_lv_pmos w=4u l=0.13u ng=2
-xl9a vcm scm vcm 0 sg13_lv_nmos w=2u l=0.13u
-xl9b vcm scm vcm 0 sg13_lv_nmos w=2u l=0.13u
-xl10a vcm scmb vcm vddl sg13_lv_pmos w=4u l=0.13u ng=2
-xl10b vcm scmb vcm vddl sg13_lv_pmos w=4u l=0.13u ng=2
-xl11a vcm st vcm 0 sg13_lv_nmos w=2u l=0.13u
-xl11b vcm st vcm 0 sg13_lv_nmos w=2u l=0.13u
-xl12a vcm stb vcm vddl sg13_lv_pmos w=4u l=0.13u ng=2
-xl12b vcm stb vcm vddl sg13_lv_pmos w=4u l=0.13u ng=2
+* sin, scm, st: int1 sampling gates, 4u + 8u a side
+xl7a vcm sin vcm 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xl7b vcm sin vcm 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xl8a vcm sinb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
+xl8b vcm sinb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
+xl9a vcm scm vcm 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xl9b vcm scm vcm 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xl10a vcm scmb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
+xl10b vcm scmb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
+xl11a vcm st vcm 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xl11b vcm st vcm 0 sg13_lv_nmos w=4u l=0.13u ng=4
+xl12a vcm stb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
+xl12b vcm stb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
 
-* dp, dn: int1 dac gates 4u + 8u a side, int2's 1u + 2u
-xl13a vcm dp vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xl13b vcm dp vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
+* dp, dn: int1 dac gates 12u + 24u a side, int2's 1u + 2u
+xl13a vcm dp vcm 0 sg13_lv_nmos w=12u l=0.13u ng=6
+xl13b vcm dp vcm 0 sg13_lv_nmos w=12u l=0.13u ng=6
 xl13c vcm dp vcm 0 sg13_lv_nmos w=1u l=0.13u
 xl13d vcm dp vcm 0 sg13_lv_nmos w=1u l=0.13u
-xl14a vcm dpb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
-xl14b vcm dpb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
+xl14a vcm dpb vcm vddl sg13_lv_pmos w=24u l=0.13u ng=12
+xl14b vcm dpb vcm vddl sg13_lv_pmos w=24u l=0.13u ng=12
 xl14c vcm dpb vcm vddl sg13_lv_pmos w=2u l=0.13u
 xl14d vcm dpb vcm vddl sg13_lv_pmos w=2u l=0.13u
-xl15a vcm dn vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
-xl15b vcm dn vcm 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xl15a vcm dn vcm 0 sg13_lv_nmos w=12u l=0.13u ng=6
+xl15b vcm dn vcm 0 sg13_lv_nmos w=12u l=0.13u ng=6
 xl15c vcm dn vcm 0 sg13_lv_nmos w=1u l=0.13u
 xl15d vcm dn vcm 0 sg13_lv_nmos w=1u l=0.13u
-xl16a vcm dnb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
-xl16b vcm dnb vcm vddl sg13_lv_pmos w=8u l=0.13u ng=4
+xl16a vcm dnb vcm vddl sg13_lv_pmos w=24u l=0.13u ng=12
+xl16b vcm dnb vcm vddl sg13_lv_pmos w=24u l=0.13u ng=12
 xl16c vcm dnb vcm vddl sg13_lv_pmos w=2u l=0.13u
 xl16d vcm dnb vcm vddl sg13_lv_pmos w=2u l=0.13u
 

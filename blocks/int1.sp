@@ -47,7 +47,8 @@ xmt1n tn p1 vcmi vss sg13_lv_nmos w=2u l=0.13u
 xmt2n tn p2 vgn vss sg13_lv_nmos w=2u l=0.13u
 
 * bottom plates: transmission gates at vcm +- 0.2 v, sized for ron at vcm, 1.08 v, ss_cold:
-* sampling gates <= 20 kohm (~14k), dac gates <= 5 kohm (~4.5k); 2u/4u and 4u/8u gave 23k and 11k
+* sampling gates <= 20 kohm (~14k), dac gates <= 4.25 kohm, 15% under their 5 kohm (~3.8k); 2u/4u and
+* 4u/8u gave 23k and 11k, 10u/20u dac gates 4.55k
 xmsinpn bp sin inp vss sg13_lv_nmos w=4u l=0.13u ng=4
 xmsinpp bp sinb inp vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xmsinnn bn sin inn vss sg13_lv_nmos w=4u l=0.13u ng=4
@@ -61,14 +62,14 @@ xmstpp bp stb tinp vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xmstnn bn st tinn vss sg13_lv_nmos w=4u l=0.13u ng=4
 xmstnp bn stb tinn vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * dac: dp takes the inp side to vrefp, dn the reverse
-xmdppn bp dp vrefp vss sg13_lv_nmos w=10u l=0.13u ng=5
-xmdppp bp dpb vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=10
-xmdpnn bn dp vrefn vss sg13_lv_nmos w=10u l=0.13u ng=5
-xmdpnp bn dpb vrefn vdd sg13_lv_pmos w=20u l=0.13u ng=10
-xmdnpn bp dn vrefn vss sg13_lv_nmos w=10u l=0.13u ng=5
-xmdnpp bp dnb vrefn vdd sg13_lv_pmos w=20u l=0.13u ng=10
-xmdnnn bn dn vrefp vss sg13_lv_nmos w=10u l=0.13u ng=5
-xmdnnp bn dnb vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=10
+xmdppn bp dp vrefp vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmdppp bp dpb vrefp vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xmdpnn bn dp vrefn vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmdpnp bn dpb vrefn vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xmdnpn bp dn vrefn vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmdnpp bp dnb vrefn vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xmdnnn bn dn vrefp vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmdnnp bn dnb vrefp vdd sg13_lv_pmos w=24u l=0.13u ng=12
 
 * estimated wire loads
 xcpvgp vgp vss cparasitic c=20f
