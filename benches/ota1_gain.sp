@@ -185,7 +185,8 @@ end
 * input delta at the uV level.
 * if it moved by over 0.5% in the last 100 ns, take the tail as geometric over the three windows,
 * extrapolate the settled delta, and keep the lower of the two gains; a tail that does not shrink,
-* or one worth over 1 dB, fails
+* or one worth over 1 dB, fails. steps of opposite sign, each under 2% of the delta (0.17 dB), are
+* the solver's jitter at a high gain (a 35 uV delta at ff_cold_high), and the measured gain stands
 let step1 = did - did1
 let step2 = did1 - did2
 let did_end = did
@@ -196,8 +197,12 @@ if abs(step1) > 0.005*abs(did)
   else
     let s1_uv = step1*1e6
     let s2_uv = step2*1e6
-    echo "ota1_gain: the virtual grounds are not settling ($&s2_uv then $&s1_uv uV a 100 ns)"
-    let fail = 1
+    if step1*step2 < 0 & abs(step1) < 0.02*abs(did) & abs(step2) < 0.02*abs(did)
+      echo "ota1_gain: the input delta jitters ($&s2_uv then $&s1_uv uV a 100 ns) with no trend"
+    else
+      echo "ota1_gain: the virtual grounds are not settling ($&s2_uv then $&s1_uv uV a 100 ns)"
+      let fail = 1
+    end
   end
 end
 let tail_db = 0

@@ -198,7 +198,8 @@ foreach k 0 1 2
   end
 * settling, as in ota1_gain: a tail that moved the input delta by over 0.5% in the last 100 ns is
 * taken as geometric over the three windows; the lower of the measured and settled gains is kept,
-* and a tail that does not shrink, or one worth over 1 dB, fails
+* and a tail that does not shrink, or one worth over 1 dB, fails; steps of opposite sign, each under
+* 2% of the delta, are the solver's jitter and leave the measured gain
   let step1 = did - did1
   let step2 = did1 - did2
   let did_end = did
@@ -207,8 +208,12 @@ foreach k 0 1 2
       let ratio = step1/step2
       let did_end = did + step1*ratio/(1 - ratio)
     else
-      echo "ota1_range: run $k: the virtual grounds are not settling"
-      let fail = 1
+      if step1*step2 < 0 & abs(step1) < 0.02*abs(did) & abs(step2) < 0.02*abs(did)
+        echo "ota1_range: run $k: the input delta jitters with no trend"
+      else
+        echo "ota1_range: run $k: the virtual grounds are not settling"
+        let fail = 1
+      end
     end
   end
   let tail_db = 0

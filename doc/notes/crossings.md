@@ -44,3 +44,9 @@ ff_cold_high by +0.19 then -0.27 uV (of about 35 uV, 75.1 dB).
 Cause: at ff_cold_high the steps change sign, the solver's jitter at a high gain, which the check
 (a step over 0.5% of the delta must shrink geometrically) takes for a tail. At ss_hot the delta
 drifts the same way in both steps, and the cause is not found.
+
+Fix, for the jitter: steps of opposite sign, each under 2% of the delta (0.17 dB), leave the
+measured gain, in both benches. With it ota1_gain reads 75.05 dB at ff_cold_high, ota1_range passes
+at ff_cold_high, ss_cold_bcs and tt_bcs, and the figures at tt, ss_cold and ff_hot are unchanged
+(73.67 / 73.68 / 71.23 dB). ss_hot (both benches) and sf_hot (ota1_range) still fail: their steps
+keep one sign.

@@ -10,10 +10,11 @@ Seen, least margin over the four cases (mV):
 
 | device | tt | ss_cold | ff_hot | ss_hot (crossing) |
 |---|---|---|---|---|
+| xm2 input pair | 130 | 134 | 81 | 55 |
 | xm3 loads | 100 | 145 | 32 | 72 |
 | xm4 cascodes | 42 | 52 | 45 | 61 |
-| xm6 second stage, at the low output | 47 | 18 | 40 | -51 |
-| xm7 second-stage sources, at the high output | 132 | 83 | 168 | 48 |
+| xm6 second stage, at the low output | 52 | 20 | 49 | -51 |
+| xm7 second-stage sources, at the high output | 129 | 83 | 161 | 48 |
 
 Cause: d1, the first stage's output, sits at vgs6. The loads and their cascodes must fit under
 it, which is shortest at ff_hot (low threshold, and the constant-gm bias carries 1.4 times the
@@ -25,7 +26,7 @@ Tried in the DC bench (mV at ss_cold / ff_hot):
 
 | change | xm6 | loads + cascodes, hot |
 |---|---|---|
-| none, xm6 3u/2u | 18 / 49 | 32 + 45 |
+| none, xm6 3u/2u | 20 / 49 | 32 + 45 |
 | xm6 4.4u/2u | 39 / 82 | 28 - 10 |
 | xm6 2.2u/1u | 37 / 81 | 30 + 13 |
 | xm6 1.1u/0.5u (halo raises its threshold) | 31 / 78 | 32 + 44 |
