@@ -43,7 +43,9 @@ ff_cold_high by +0.19 then -0.27 uV (of about 35 uV, 75.1 dB).
 
 Cause: at ff_cold_high the steps change sign, the solver's jitter at a high gain, which the check
 (a step over 0.5% of the delta must shrink geometrically) takes for a tail. At ss_hot the delta
-drifts the same way in both steps, and the cause is not found.
+drifts the same way in both steps. Run for 20 clocks in place of 12 (`--at nclk=20`), it still moves
+by 1.16 then 0.74 uV a 100 ns at the end of phase 2 (69.9 dB as measured), so the drift repeats
+within each phase rather than settling from clock to clock. Its cause is not found.
 
 Fix, for the jitter: steps of opposite sign, each under 2% of the delta (0.17 dB), leave the
 measured gain, in both benches. With it ota1_gain reads 75.05 dB at ff_cold_high, ota1_range passes
