@@ -57,10 +57,12 @@ def samples(folder, figure):
 
 
 def commit():
-    """The commit the record was written on, and whether the tree differed from it."""
+    """The commit the record was written on, and whether the tree differed from it (the records
+    themselves aside, which the shell opens before this runs)."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                           capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":!doc/runs"], cwd=ROOT,
                            check=True, capture_output=True, text=True).stdout.strip()
     return f"{head} with uncommitted changes" if dirty else head
 

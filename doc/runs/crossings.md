@@ -6,6 +6,7 @@ loads. Each figure is the worst over the bench's cases at that corner; a missed 
 **missed**, and a row whose bench gave no figure at a corner is marked **none** (the bench
 failed: see build/crossings/CORNER.log). Verdicts are signoff's, against the specification's
 limits, the project's own rows and the plan's targets for the switches and OTA1's headroom.
+Written on commit 142f746 with uncommitted changes.
 
 | corner | process | VDD (V) | temperature (C) | resistors, capacitors |
 |---|---|---|---|---|
@@ -26,14 +27,14 @@ limits, the project's own rows and the plan's targets for the switches and OTA1'
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | noise | <= 16 | uVrms | 14.256 | 14.582 | 12.557 | 12.336 | 14.297 | 12.49 | 14.49 | 13.009 | 15.118 | 13.762 | 13.434 | 12.707 |
 | noise_stretch (stretch) | <= 12 | uVrms | 14.256 | 14.582 | 12.557 | 12.336 | 14.297 | 12.49 | 14.49 | 13.009 | 15.118 | 13.762 | 13.434 | 12.707 |
-| ota1_gain | >= 60 | dB | **none** | 67.387 | **none** | 71.861 | 66.192 | 74.43 | 70.952 | 72.791 | 68.589 | 72.431 | 73.081 | 74.038 |
+| ota1_gain | >= 60 | dB | **none** | 67.387 | 75.054 | 71.861 | 66.192 | 74.43 | 70.952 | 72.791 | 68.589 | 72.431 | 73.081 | 74.038 |
 | settle | <= 700 | ns | 529.6 | 351.43 | 347.29 | 463.6 | 432.1 | 463.28 | 433.1 | 419.04 | 391.38 | 355.78 | 374.44 | 490.79 |
 | ota1_pm | >= 60 | deg | 72.825 | 68.353 | 75.567 | 76.436 | 70.292 | 76.218 | 71.003 | 73.472 | 66.386 | 76.972 | 71.861 | 77.966 |
 | ota1_cm_pm | >= 45 | deg | 60.181 | 54.146 | 53.9 | 57.001 | 57.733 | 56.603 | 57.162 | 52.658 | 53.281 | 61.754 | 54.046 | 60.89 |
 | ota2_pm | >= 60 | deg | 78.526 | 75.542 | 81.761 | 82.262 | 77.929 | 82.242 | 76.805 | 80.5 | 73.401 | 83.08 | 78.098 | 83.918 |
 | ota2_cm_pm | >= 45 | deg | 85.099 | 82.871 | 87.853 | 87.439 | 83.553 | 87.107 | 84.228 | 83.253 | 80.301 | 90.093 | 84.795 | 89.821 |
 | bias_startup | <= 20 | us | 0.4975 | 0.12258 | 0 | 0.12528 | 0.48521 | 0.045512 | 0.38563 | 0.20436 | 0.47784 | 0.036142 | 0.070144 | 0.029253 |
-| ota1_input_range | >= 1 |  | **none** | 1 | **none** | 1 | **none** | 1 | 1 | **none** | 1 | 1 | **none** | 1 |
+| ota1_input_range | >= 1 |  | **none** | 1 | 1 | 1 | **none** | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | int2_settle | <= 700 | ns | 480.12 | 296.19 | 335.47 | 467.44 | 389.49 | 442.85 | 371.85 | 394.53 | 328.83 | 399.05 | 341.84 | 495.98 |
 | comparator_time | <= 50 | ns | 1.331 | 0.661 | 0.399 | 1.274 | 1.03 | 0.957 | 0.802 | 1.794 | 1.3 | 0.418 | 0.689 | 0.708 |
 | comparator_right | >= 1 |  | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
@@ -48,12 +49,8 @@ limits, the project's own rows and the plan's targets for the switches and OTA1'
 ## Missed
 
 - ss_hot: ota1_gain gave no figure (not measured)
-- ff_cold_high: ota1_gain gave no figure (not measured)
 - ss_hot: ota1_input_range gave no figure (not measured)
-- ff_cold_high: ota1_input_range gave no figure (not measured)
 - sf_hot: ota1_input_range gave no figure (not measured)
-- ss_cold_bcs: ota1_input_range gave no figure (not measured)
-- tt_bcs: ota1_input_range gave no figure (not measured)
 - ss_hot: ota1_headroom = -50.725 mV against >= 50
 - ff_hot_low: ota1_headroom = -72.895 mV against >= 50
 - ff_cold_high: ota1_headroom = 30.042 mV against >= 50
