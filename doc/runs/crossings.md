@@ -6,7 +6,7 @@ loads. Each figure is the worst over the bench's cases at that corner; a missed 
 **missed**, and a row whose bench gave no figure at a corner is marked **none** (the bench
 failed: see build/crossings/CORNER.log). Verdicts are signoff's, against the specification's
 limits, the project's own rows and the plan's targets for the switches and OTA1's headroom.
-Written on commit 142f746 with uncommitted changes.
+Written on commit d5fbdc5.
 
 | corner | process | VDD (V) | temperature (C) | resistors, capacitors |
 |---|---|---|---|---|

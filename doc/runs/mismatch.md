@@ -5,7 +5,7 @@ on the schematic, with the kit's mismatch sections and signoff's fixed seeds, so
 corner draws the same 40 samples. The offset row runs at tt in CI; here it runs at tt, ss_cold
 and ff_hot. The comparator's input offset (comp_offset, by bisection in one deck) is recorded
 for the model's vos_c. The statistic and the verdict are signoff's.
-Written on commit 41a9056 with uncommitted changes.
+Written on commit 41a9056 with uncommitted changes (the benches and configurations of the commit after it).
 
 | run | row | limit | unit | statistic | least | greatest | status | samples | sample range |
 |---|---|---|---|---|---|---|---|---|---|
