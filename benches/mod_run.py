@@ -1,32 +1,44 @@
-"""Whole-modulator transient with restarts, then the figures of benches/mod_post.py.
+"""Whole-modulator transient in checked pieces, then the figures of benches/mod_post.py.
 
 ngspice with the kit's compiled PSP models stops now and then with "timestep too small" at a clock
 edge: an iterate turns every node to nan and each smaller step fails too (design note: modulator
 transient stops with "timestep too small"). The conversion therefore runs in pieces of up to 32
-clocks. After each piece, stopped or not, the run writes every circuit node's voltage at the first
-time point past each pause, in phase 2 of every clock, 300 ns before CLK rises. The next piece
-starts from the last such state: `.ic` holds the nodes for the operating point only, the models'
-internal nodes settle in it, and the transient then runs free, with DC sources and the clock timed
-to the same edges. After a stop, the clock that stopped is run alone with a smaller maximum step,
-up to three in turn, and then the bench fails. The pieces' tables join into one in global time.
-ngspice's own pause (`stop when` and `resume`) is not used: on resuming, the comparator's output
-latch flipped in phase 2.
+clocks. Each piece writes every circuit node's voltage at the first time point past each pause, in
+phase 2 of every clock, 300 ns before CLK rises. The next piece starts from such a state: `.ic`
+holds the nodes for the operating point only, the models' internal nodes settle in it, and the
+transient then runs free, with DC sources and the clock timed to the same edges. After a stop, the
+clock that stopped is run alone with a smaller maximum step, up to three in turn, and then the
+bench fails. ngspice's own pause (`stop when` and `resume`) is not used: on resuming, the
+comparator's output latch flipped in phase 2.
+
+Every piece is checked clock by clock (ophrel/cleanrun.py; architecture: a clean run). A piece
+with a glitch is kept only up to the state saved before the glitched clock, and that clock is run
+again alone with tighter settings; a glitch that comes back under both is the circuit's, is
+counted, and the run goes on from the last of those reruns. The kept pieces join into one table in
+global time.
 """
 
 import argparse
+
 import math
 import os
 import re
 import subprocess
 import sys
+import time as clock_time
 from fractions import Fraction
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mod_post  # noqa: E402
+from ophrel import cleanrun  # noqa: E402
+from ophrel.modulator import peak_differential, recovery  # noqa: E402
+from ophrel.waves import WaveError, crossings, read_table  # noqa: E402
 
 BLOCKS = ROOT / "blocks"
 TCLK = 1953.125e-9
@@ -36,9 +48,22 @@ LEAD = 300e-9
 LATE = 60e-9
 # the first maximum step for free runs; the smaller ones retry a single clock
 MAX_STEPS = ("50n", "2n", "1n", "0.5n")
-MAX_RUNS = 60
-# clocks a free run covers: every node is kept in memory, about 3 MB a clock
-PIECE = 32
+MAX_RUNS = 400
+# a piece runs this far past its last edge, so that its last clock is whole
+PAST = 20e-9
+# chgtol: a latch node holds only 2-3e-15 C. With 1e-15 the comparator's SR latch jumped to its
+# other state in one accepted step just before the strobe in 24 of 30 clocks at ff_hot, with
+# 1e-16 in 9 of 40, with 1e-17 in none of 30 (note: comparator latch flips at the strobe)
+BULK = "chgtol=1e-17"
+# reruns of a glitched clock: options, maximum step, and the step forced across the CLK edges and
+# the strobe by breakpoints
+TIGHT = (("chgtol=1e-17 reltol=1e-5", "50n", 10e-12), ("chgtol=1e-18 reltol=1e-6", "10n", 5e-12))
+# windows of the forced step: CLK's 2 ns edges, and p1 rising, from before it starts
+EDGE_WINDOW = (-0.2e-9, 2.5e-9)
+STROBE_WINDOW = (-2e-9, 5e-9)
+# clocks a free run covers: a glitch throws away the rest of its piece, and each piece costs
+# an operating point
+PIECE = 16
 FS = 0.4
 # nodes a source drives directly: no .ic
 DRIVEN = ("vdd",)
@@ -49,8 +74,8 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vcm vcm_s 0 pwl(0 0 1u {vcm})
 vrp vrp_s 0 pwl(0 0 1u {vrp})
 vrn vrn_s 0 pwl(0 0 1u {vrn})
-vip ip_s 0 pwl(0 0 1u {vip})
-vin in_s 0 pwl(0 0 1u {vin})
+vip ip_s 0 pwl(0 0 1u {vip0} {step} {vip0} {step2} {vip})
+vin in_s 0 pwl(0 0 1u {vin0} {step} {vin0} {step2} {vin})
 vtp tp_s 0 pwl(0 0 1u {vtp})
 vtn tn_s 0 pwl(0 0 1u {vtn})
 vclk clk_s 0 pulse(0 {vdd} {tstart} 2n 2n {width} {tclk})
@@ -63,8 +88,8 @@ vdd vdd 0 {vdd}
 vcm vcm_s 0 {vcm}
 vrp vrp_s 0 {vrp}
 vrn vrn_s 0 {vrn}
-vip ip_s 0 {vip}
-vin in_s 0 {vin}
+vip ip_s 0 pwl(0 {vip0} {step} {vip0} {step2} {vip})
+vin in_s 0 pwl(0 {vin0} {step} {vin0} {step2} {vin})
 vtp tp_s 0 {vtp}
 vtn tn_s 0 {vtn}
 vclk clk_s 0 pulse(0 {vdd} {delay:.12g} 2n 2n {width} {tclk})
@@ -89,11 +114,8 @@ xdut vdd 0 inp inn tinp tinn vrefp vrefn vcm clk test tsel dout sdm
 xload dout 0 cparasitic c=50f
 """
 
-# chgtol: a latch node holds only 2-3e-15 C, so with the default 1e-14 C (and still a few times in
-# 256 clocks with 1e-15) a step in which the comparator's latch jumped to its other state passed the
-# truncation-error check
 CONTROL_HEAD = """
-.options method=gear chgtol=1e-16
+.options method=gear {options}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -108,7 +130,9 @@ let u1p = v(xdut.u1p)
 let u1n = v(xdut.u1n)
 let u2p = v(xdut.u2p)
 let u2n = v(xdut.u2n)
-wrdata {table} clk dout vsup isup u1p u1n u2p u2n"""
+let p1 = v(xdut.p1)
+let d = v(xdut.d)
+wrdata {table} clk p1 d dout vsup isup u1p u1n u2p u2n"""
 
 
 class RunError(Exception):
@@ -145,34 +169,85 @@ def state_block(nodes, local, path):
     return "\n".join(lines)
 
 
-def deck(netlist, values, name, start, state, pauses, stop, tmax, nodes):
+def deck(netlist, values, name, start, state, pauses, stop, tmax, nodes, options=BULK,
+         breaks=()):
     """One run from global time `start`: power-up when `state` is empty, else from `state`.
 
     `pauses` are (edge index, local time) pairs; the run writes its state at each it reached.
+    `breaks` are local times of breakpoints, from a PWL source on a node of its own.
     """
     first = not state
     delay = 0.0 if first else TSTART - start + TCLK * round((start - TSTART + LEAD) / TCLK)
-    sources = (SOURCES_FIRST if first else SOURCES_NEXT).format(delay=delay, **values)
+    step = values["t_step"] - start
+    inputs = {"step": f"{max(step, 1e-12):.12g}", "step2": f"{max(step, 1e-12) + 2e-9:.12g}"}
+    if step <= 0:
+        inputs.update(vip0=values["vip"], vin0=values["vin"])
+    sources = (SOURCES_FIRST if first else SOURCES_NEXT).format(delay=delay, **{**values, **inputs})
+    if breaks:
+        sources += "vbreak break 0 pwl(" + " ".join(f"{when:.12g} 0" for when in breaks) + ")\n"
     ic = "\n".join(f".ic v({node})={value:.12g}" for node, value in state.items())
-    control = [CONTROL_HEAD, f"tran 2n {stop:.12g} 0 {tmax}", "let last = length(time) - 1",
-               f"print time[last] > {name}_end.txt"]
+    control = [CONTROL_HEAD.format(options=options), f"tran 2n {stop:.12g} 0 {tmax}",
+               "let last = length(time) - 1", f"print time[last] > {name}_end.txt"]
     control += [state_block(nodes, local, f"{name}_edge{index:03d}.txt") for index, local in pauses]
     control += [TABLE.format(table=f"{name}.txt"), ".endc"]
     return "\n".join(["modulator run", netlist, sources, LOADS, ic, *control, ".end", ""])
 
 
+def breakpoints(start, stop, p1_lag, step):
+    """Local times a `step` apart across each CLK edge and each strobe in global [start, stop].
+
+    `p1_lag` is p1's mid-supply crossing after CLK starts to rise.
+    """
+    windows = []
+    first = math.floor((start - TSTART) / TCLK)
+    for index in range(max(first, 0), math.ceil((stop - TSTART) / TCLK) + 1):
+        rise = TSTART + index * TCLK
+        for at, (before, after) in ((rise, EDGE_WINDOW), (rise + TCLK / 2, EDGE_WINDOW),
+                                    (rise + p1_lag, STROBE_WINDOW)):
+            low, high = max(at + before, start), min(at + after, stop)
+            if low < high:
+                windows.append((low, high))
+    times = []
+    for low, high in sorted(windows):
+        low = max(low, times[-1] + step) if times else low
+        count = int(math.floor((high - low) / step + 1e-9))
+        times += [low + k * step for k in range(count + 1)]
+    return [when - start for when in times if when - start > 0]
+
+
 def levels(args, vdd):
     vcm = vdd / 2
+    first = args.x_first if args.x_first_clocks else args.x
     return {
         "vdd": vdd, "vcm": vcm,
         "vrp": vcm + FS / 2, "vrn": vcm - FS / 2,
         "vip": vcm + args.x * FS / 2, "vin": vcm - args.x * FS / 2,
+        "vip0": vcm + first * FS / 2, "vin0": vcm - first * FS / 2,
+        "t_step": step_time(args),
         "vtp": vcm + args.tcm + args.xt * FS / 2, "vtn": vcm + args.tcm - args.xt * FS / 2,
         "test": vdd if args.test else 0.0,
         "tsel0": vdd * args.tsel_first, "tsel1": vdd * args.tsel,
         "tsel_t": args.tsel_at, "tsel_t2": args.tsel_at + 2e-9,
         "tclk": TCLK, "width": TCLK / 2 - 2e-9, "tstart": TSTART,
     }
+
+
+def step_time(args):
+    """The input steps in phase 2 of the last clock at --x-first, 700 ns before CLK rises."""
+    if not args.x_first_clocks:
+        return 1.0
+    return TSTART + args.x_first_clocks * TCLK - 700e-9
+
+
+def inputs(args):
+    """x(n), the input that clock n samples in its phase 1, in units of full scale."""
+    def x(n):
+        if args.test:
+            sampled = TSTART + (n - 1) * TCLK + TCLK / 4
+            tsel = args.tsel if sampled > args.tsel_at + 2e-9 else args.tsel_first
+            return args.xt if tsel else 0.0
+        return args.x_first if n <= args.x_first_clocks else args.x
+    return x
 
 
 def node_list(log):
@@ -271,7 +346,26 @@ def merge(folder, pieces):
     (folder / "mod.txt").write_text("\n".join([header] + rows) + "\n")
 
 
-def simulate(args, env):
+class Piece:
+    """One run from a saved state at the pause before edge `edge` (global time `start`)."""
+
+    def __init__(self, name, edge, start, state):
+        self.name, self.edge, self.start, self.state = name, edge, start, state
+
+
+def p1_lag(table, vdd):
+    """p1's mid-supply crossing after CLK starts to rise (CLK's own crossing is 1 ns in)."""
+    rise = crossings(table["time"], table["clk"], vdd / 2, rising=True)
+    strobe = crossings(table["time"], table["p1"], vdd / 2, rising=True)
+    lags = [strobe[strobe > when][0] - when for when in rise if np.any(strobe > when)]
+    if not lags:
+        raise RunError("no p1 edge to place the rerun's breakpoints")
+    return float(np.median(lags)) + 1e-9
+
+
+def simulate(args, env, log=None):
+    """Runs the conversion; returns (runs, reruns, clocks kept with the circuit's glitches)."""
+    log = log or (lambda text: print(f"mod_run: {text}", file=sys.stderr, flush=True))
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     netlist = "\n".join([
@@ -280,6 +374,7 @@ def simulate(args, env):
         expand(BLOCKS / "sdm.sp", skip={"int1.sp"}),
     ])
     values = levels(args, vdd)
+    x = inputs(args)
     if args.tsel_at < 1 and args.tsel_at + 2e-9 >= lead_time(1):
         raise RunError("tsel must step before the first pause")
     run_ngspice(folder, "probe", deck(netlist, values, "probe", 0.0, {}, [], 20e-9, MAX_STEPS[0], []))
@@ -288,41 +383,112 @@ def simulate(args, env):
     nodes = node_list((folder / "probe.log").read_text())
     end = TSTART + args.nclk * TCLK + 50e-9
 
-    start, state, edge = 0.0, {}, 0
-    pieces, tries = [], 0
+    began = clock_time.monotonic()
+    joint = Piece("", 0, 0.0, {})
+    kept, tries, level, lag = [], 0, {}, None
+    pieces, reruns, glitched = [], 0, None
     for number in range(MAX_RUNS):
-        name = f"run{number:02d}"
-        last_edge = min(edge + (PIECE if tries == 0 else 1), args.nclk)
-        pauses = [(index, lead_time(index) - start) for index in range(edge + 1, last_edge + 1)]
-        stop = end if last_edge == args.nclk else lead_time(last_edge) + LATE
-        tmax = MAX_STEPS[tries]
-        run_ngspice(folder, name, deck(netlist, values, name, start, state, pauses,
-                                        stop - start, tmax, nodes))
-        if stop == end and finished(folder, name, end - start):
+        name = f"run{number:03d}"
+        if glitched:
+            options, tmax, step = TIGHT[level[glitched] - 1]
+            last_edge = glitched
+        else:
+            options, tmax, step = BULK, MAX_STEPS[tries], None
+            last_edge = min(joint.edge + (PIECE if tries == 0 else 1), args.nclk)
+        start = joint.start
+        pauses = [(index, lead_time(index) - start) for index in range(joint.edge + 1, last_edge + 1)]
+        stop = end if last_edge == args.nclk else TSTART + last_edge * TCLK + PAST
+        breaks = breakpoints(start, stop, lag, step) if step else []
+        run_ngspice(folder, name, deck(netlist, values, name, start, joint.state, pauses,
+                                       stop - start, tmax, nodes, options, breaks))
+        reruns += bool(glitched)
+
+        # the clocks this run holds whole, up to its last state on time
+        last = reached(folder, name, pauses, nodes)
+        try:
+            table = read_table(folder / f"{name}.txt")
+            whole = cleanrun.last_clock(table, vdd, joint.edge)
+        except WaveError:
+            table, whole = None, joint.edge
+        if finished(folder, name, stop - start) and last_edge == args.nclk:
+            upto = min(whole, args.nclk)
+        else:
+            upto = min(whole, last[0]) if last else joint.edge
+        if upto <= joint.edge:
+            if glitched:
+                level[glitched] += 1
+                log(f"{name}: the tight rerun of clock {glitched} stopped")
+                if level[glitched] > len(TIGHT):
+                    raise RunError(f"every tight rerun of clock {glitched} stopped")
+                continue
+            tries += 1
+            log(f"{name} stopped before edge {joint.edge + 1} with maximum step {tmax}")
+            if tries == len(MAX_STEPS):
+                raise RunError(f"no progress past edge {joint.edge} with every maximum step tried")
+            continue
+        tries = 0
+        results = cleanrun.check(table, vdd, x, joint.edge + 1, upto, edge=joint.edge)
+        bad = [clock for clock in results if clock.glitch and clock.number not in kept]
+        lag = lag or p1_lag(table, vdd)
+        if glitched:
+            if bad:
+                log(f"{name}: clock {glitched} again under {options}: {'; '.join(bad[0].faults)}")
+                level[glitched] += 1
+                if level[glitched] <= len(TIGHT):
+                    continue
+                log(f"clock {glitched}: the glitch is the circuit's")
+                kept.append(glitched)
+            glitched = None
+        elif bad:
+            glitched = bad[0].number
+            level[glitched] = 1
+            log(f"{name}: clock {glitched}: {'; '.join(bad[0].faults)}; rerun tightly")
+            upto = glitched - 1
+            if upto <= joint.edge:
+                continue
+        if upto == args.nclk:
             pieces.append((name, start, end - start))
             merge(folder, pieces)
-            return number
-        last = reached(folder, name, pauses, nodes)
-        if last is None:
-            tries += 1
-            print(f"mod_run: {name} stopped before edge {edge + 1} with maximum step {tmax}",
-                  file=sys.stderr)
-            if tries == len(MAX_STEPS):
-                raise RunError(f"no progress past edge {edge} with every maximum step tried")
-            continue
-        index, local, state = last
-        if tries:
-            print(f"mod_run: {name} passed edge {index} with maximum step {tmax}", file=sys.stderr)
-        elif not finished(folder, name, stop - start):
-            print(f"mod_run: {name} stopped after edge {index}; restart", file=sys.stderr)
+            minutes = (clock_time.monotonic() - began) / 60
+            log(f"clock {args.nclk} of {args.nclk} after {minutes:.1f} minutes, {reruns} reruns")
+            return number + 1, reruns, kept
+        local, state = read_state((folder / f"{name}_edge{upto:03d}.txt").read_text(), nodes)
         pieces.append((name, start, local))
-        start, edge, tries = start + local, index, 0
+        joint = Piece(name, upto, start + local, state)
+        if not glitched:
+            minutes = (clock_time.monotonic() - began) / 60
+            log(f"clock {upto} of {args.nclk} after {minutes:.1f} minutes, {reruns} reruns")
     raise RunError(f"{MAX_RUNS} runs without reaching the end")
+
+
+def figures(args, folder, vdd):
+    """The clean-run figures of the whole table, and the overload figures when the input steps."""
+    table = read_table(folder / "mod.txt")
+    results = cleanrun.check(table, vdd, inputs(args), 1, args.nclk)
+    glitches, clipped = cleanrun.summary(results)
+    for clock in results:
+        if clock.glitch:
+            print(f"mod_run: clock {clock.number}: {'; '.join(clock.faults)}", file=sys.stderr)
+    lines = [f"glitches = {glitches}", f"clipped = {clipped}"]
+    if args.x_first_clocks:
+        bits = [clock.bit for clock in results]
+        clips = [clock.clipped for clock in results]
+        back = recovery(bits, clips, args.x, args.x_first_clocks)
+        lines.append(f"recovered = {int(back is not None)}")
+        lines.append(f"recovery_clocks = {args.nclk - args.x_first_clocks if back is None else back}")
+        rise = cleanrun.edges(table, vdd)
+        for index in (1, 2):
+            peak = peak_differential(table, f"u{index}p", f"u{index}n", rise[0], rise[args.nclk])
+            lines.append(f"u{index}_pk_v = {peak:.5f}")
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--x", default="0", help="signal input in units of full scale, e.g. -1/2")
+    parser.add_argument("--x-first", default="0", help="signal input of the first clocks")
+    parser.add_argument("--x-first-clocks", type=int, default=0,
+                        help="clocks at --x-first before --x (an overload case)")
     parser.add_argument("--xt", default="0", help="tester level in units of full scale")
     parser.add_argument("--tcm", type=float, default=0.0, help="tester common-mode offset from vcm, V")
     parser.add_argument("--test", action="store_true")
@@ -331,12 +497,17 @@ def main(argv=None):
                         help="tsel during power-up, before --tsel-at")
     parser.add_argument("--tsel-at", type=float, default=1.0, help="time of the tsel step, s")
     parser.add_argument("--nclk", type=int, default=256)
-    parser.add_argument("--target", required=True)
+    parser.add_argument("--target", help="expected weighted mean; none for an overload case")
     parser.add_argument("--swing", action="store_true")
     parser.add_argument("--power", action="store_true")
     args = parser.parse_args(argv)
     args.x = float(Fraction(args.x))
+    args.x_first = float(Fraction(args.x_first))
     args.xt = float(Fraction(args.xt))
+    if not args.target and not args.x_first_clocks:
+        parser.error("--target, or --x-first-clocks for an overload case")
+    if args.x_first_clocks and args.test:
+        parser.error("an overload case is on the signal input")
 
     try:
         env = {name: os.environ[name] for name in
@@ -344,19 +515,22 @@ def main(argv=None):
     except KeyError as error:
         print(f"mod_run: {error.args[0]} is not set", file=sys.stderr)
         return 1
+    folder, vdd = Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"])
     try:
-        retries = simulate(args, env)
-    except (RunError, OSError, ValueError) as error:
+        runs, reruns, _ = simulate(args, env)
+        lines = figures(args, folder, vdd)
+    except (RunError, WaveError, OSError, ValueError) as error:
         print(f"mod_run: {error}", file=sys.stderr)
         return 1
-    post = [f"--target={args.target}", f"--file={Path(env['SIGNOFF_DIR']) / 'mod.txt'}",
-            f"--vdd={env['SIGNOFF_VDD']}"]
-    post += ["--swing"] if args.swing else []
-    post += ["--power"] if args.power else []
-    status = mod_post.main(post)
-    if status == 0:
-        print(f"restarts = {retries}")
-    return status
+    if args.target:
+        post = [f"--target={args.target}", f"--file={folder / 'mod.txt'}", f"--vdd={vdd}"]
+        post += ["--swing"] if args.swing else []
+        post += ["--power"] if args.power else []
+        status = mod_post.main(post)
+        if status:
+            return status
+    print("\n".join(lines + [f"reruns = {reruns}", f"runs = {runs}"]))
+    return 0
 
 
 if __name__ == "__main__":

@@ -114,3 +114,23 @@ def segment_figures(table, vdd, segment, target):
         "t_start": t_start,
         "t_stop": t_stop,
     }
+
+
+def recovery(bits, clipped, level, overload, tolerance=0.01, count=WINDOW):
+    """Clocks after an overload until the conversion of `level` is clean again, or None.
+
+    `bits` and `clipped` are per clock from clock 1; the overload ends with clock `overload`. The
+    conversion is clean from clock m on when no clock from m to the end is clipped and the
+    weighted mean of the `count` clocks after m is within `tolerance` of `level`; the figure is
+    m - overload for the first such m.
+    """
+    bits = np.asarray(bits, dtype=float)
+    clipped = np.asarray(clipped, dtype=bool)
+    if len(bits) != len(clipped) or len(bits) < overload + count:
+        raise WaveError(f"{len(bits)} clocks, need {overload + count} after the overload")
+    for m in range(overload + 1, len(bits) - count + 1):
+        if np.any(clipped[m - 1:]):
+            continue
+        if abs(weighted_mean(bits, skip=m, count=count) - level) <= tolerance:
+            return m - overload
+    return None

@@ -8,6 +8,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import mod_run  # noqa: E402
+import numpy as np  # noqa: E402
+from loop import loop_table  # noqa: E402
+from ophrel import cleanrun  # noqa: E402
+from ophrel.waves import read_table  # noqa: E402
+from test_modulator import write_table  # noqa: E402
 
 CASE = Path(__file__).resolve().parent / "cases" / "mod_run_segment.log"
 
@@ -79,7 +84,7 @@ def test_merge_shifts_later_runs_and_keeps_each_up_to_its_state(tmp_path):
 
 def namespace():
     return mod_run.argparse.Namespace(x=-0.5, xt=1 / 11, tcm=-0.025, test=True, tsel=1,
-                                      tsel_first=0, tsel_at=9e-6)
+                                      tsel_first=0, tsel_at=9e-6, x_first=0.0, x_first_clocks=0)
 
 
 def test_restart_holds_state_and_keeps_the_clock_edges():
@@ -130,35 +135,50 @@ def test_missing_environment_fails(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-class FakeSpice:
-    """Stands in for ngspice: passes every pause up to global time `fails_at` unless the maximum
-    step is in `passes_with`, and writes what a run writes."""
+X = 1 / 11
 
-    def __init__(self, fails_at, passes_with):
-        self.fails_at, self.passes_with, self.runs = fails_at, passes_with, []
+
+class FakeSpice:
+    """Stands in for ngspice with the ideal loop's waveforms from power-up. A run stops at global
+    time `fails_at` unless its maximum step is in `passes_with`; clock c shows a D pulse before
+    its strobe when the run's options are among `glitches[c]`. Each state written holds its own
+    global time as the voltage of node a, so a later run knows where it starts."""
+
+    def __init__(self, nclk, fails_at=1.0, passes_with=(), glitches=None):
+        self.nclk, self.fails_at, self.passes_with = nclk, fails_at, passes_with
+        self.glitches, self.runs, self.tables = glitches or {}, [], {}
+
+    def table(self, shown):
+        if shown not in self.tables:
+            pulses = {clock: ("d", -1e-9, 1.2e-9) for clock in shown}
+            self.tables[shown] = loop_table(lambda n: X, self.nclk, 1.2, pulses=pulses,
+                                            delay=mod_run.TSTART)
+        return self.tables[shown]
 
     def __call__(self, folder, name, text):
         stop, tmax = re.search(r"^tran 2n (\S+) 0 (\S+)", text, re.MULTILINE).groups()
-        start = 0.0 if ".ic" not in text else self.start
-        self.runs.append((name, tmax))
-        pauses = [float(value) for value in re.findall(r"mean\(time gt ([^)]+)\)", text)]
+        options = re.search(r"^\.options method=gear (.*)$", text, re.MULTILINE).group(1)
+        held = re.search(r"^\.ic v\(a\)=(\S+)", text, re.MULTILINE)
+        start = float(held.group(1)) if held else 0.0
+        self.runs.append((name, tmax, options, "vbreak" in text))
+        (folder / f"{name}.sp").write_text(text)
         limit = float(stop)
         if tmax not in self.passes_with and 0 < self.fails_at - start < limit:
             limit = self.fails_at - start
-        rows, time = [(0.0,)], 0.0
+        pauses = [float(value) for value in re.findall(r"mean\(time gt ([^)]+)\)", text)]
         edges = list(dict.fromkeys(re.findall(rf"{name}_edge(\d+)\.txt", text)))
         for local, edge in zip(pauses, map(int, edges)):
-            if local + 1e-9 <= limit:
-                time = local + 1e-9
-                (folder / f"{name}_edge{edge:03d}.txt").write_text(
-                    f"time[last] = {time!r}\nv(a)[last] = 0.5\n")
-                self.start = start + time
-            else:
-                (folder / f"{name}_edge{edge:03d}.txt").write_text(
-                    f"time[last] = {limit!r}\nv(a)[last] = 0.5\n")
+            when = local + 1e-9 if local + 1e-9 <= limit else limit
+            (folder / f"{name}_edge{edge:03d}.txt").write_text(
+                f"time[last] = {when!r}\nv(a)[last] = {start + when!r}\n")
+            if when == limit:
                 break
-        rows.append((limit,))
-        (folder / f"{name}.txt").write_text(" time\n" + "".join(f"{row[0]!r}\n" for row in rows))
+        shown = frozenset(clock for clock, under in self.glitches.items() if options in under)
+        table = self.table(shown)
+        keep = (table["time"] >= start) & (table["time"] <= start + limit)
+        columns = {column: values[keep] for column, values in table.items()}
+        columns["time"] = columns["time"] - start
+        write_table(folder / f"{name}.txt", columns)
         if limit >= float(stop):
             (folder / f"{name}_end.txt").write_text(f"time[last] = {float(stop)!r}\n")
         (folder / f"{name}.log").write_text(
@@ -173,22 +193,96 @@ def environment(tmp_path):
 
 def arguments(nclk):
     args = namespace()
-    args.test, args.tsel, args.nclk = False, 0, nclk
+    args.test, args.tsel, args.nclk, args.x = False, 0, nclk, X
     return args
 
 
+def bulk(tmax="50n"):
+    return (tmax, mod_run.BULK, False)
+
+
+def tight(level):
+    options, tmax, _ = mod_run.TIGHT[level]
+    return (tmax, options, True)
+
+
 def test_a_stop_is_retried_for_one_clock_with_a_smaller_step(tmp_path, monkeypatch):
-    fake = FakeSpice(fails_at=mod_run.lead_time(3) + 500e-9, passes_with=("2n",))
+    fake = FakeSpice(6, fails_at=mod_run.lead_time(3) + 500e-9, passes_with=("2n",))
     monkeypatch.setattr(mod_run, "run_ngspice", fake)
-    restarts = mod_run.simulate(arguments(6), environment(tmp_path))
-    assert [run for run in fake.runs[1:]] == [
-        ("run00", "50n"), ("run01", "50n"), ("run02", "2n"), ("run03", "50n")]
-    assert restarts == 3
+    runs, reruns, kept = mod_run.simulate(arguments(6), environment(tmp_path), log=lambda _: 0)
+    assert [run[1:] for run in fake.runs[1:]] == [bulk(), bulk(), bulk("2n"), bulk()]
+    assert (runs, reruns, kept) == (4, 0, [])
+    results = cleanrun.check(read_table(tmp_path / "mod.txt"), 1.2, lambda n: X, 1, 6)
+    assert cleanrun.summary(results) == (0, 0)
 
 
 def test_no_progress_with_every_step_fails(tmp_path, monkeypatch):
-    fake = FakeSpice(fails_at=mod_run.lead_time(3) + 500e-9, passes_with=())
+    fake = FakeSpice(6, fails_at=mod_run.lead_time(3) + 500e-9)
     monkeypatch.setattr(mod_run, "run_ngspice", fake)
     with pytest.raises(mod_run.RunError, match="no progress past edge 3"):
-        mod_run.simulate(arguments(6), environment(tmp_path))
-    assert [tmax for _, tmax in fake.runs[2:]] == ["50n", "2n", "1n", "0.5n"]
+        mod_run.simulate(arguments(6), environment(tmp_path), log=lambda _: 0)
+    assert [run[1] for run in fake.runs[2:]] == ["50n", "2n", "1n", "0.5n"]
+
+
+def test_a_numerical_glitch_is_rerun_tightly_and_the_run_goes_on_from_the_rerun(tmp_path,
+                                                                                 monkeypatch):
+    fake = FakeSpice(12, glitches={5: (mod_run.BULK,)})
+    monkeypatch.setattr(mod_run, "run_ngspice", fake)
+    runs, reruns, kept = mod_run.simulate(arguments(12), environment(tmp_path), log=lambda _: 0)
+    assert [run[1:] for run in fake.runs[1:]] == [bulk(), tight(0), bulk()]
+    assert (runs, reruns, kept) == (3, 1, [])
+    rerun = (tmp_path / "run001.sp").read_text()
+    assert "run001_edge005.txt" in rerun and "run001_edge006.txt" not in rerun
+    # it starts from the state saved before clock 5, 300 ns before edge 4
+    start = float(re.search(r"^\.ic v\(a\)=(\S+)", rerun, re.MULTILINE).group(1))
+    assert start == pytest.approx(mod_run.lead_time(4) + 1e-9)
+    results = cleanrun.check(read_table(tmp_path / "mod.txt"), 1.2, lambda n: X, 1, 12)
+    assert cleanrun.summary(results) == (0, 0)
+
+
+def test_a_glitch_under_both_tight_settings_is_kept_and_counted(tmp_path, monkeypatch):
+    every = (mod_run.BULK, mod_run.TIGHT[0][0], mod_run.TIGHT[1][0])
+    fake = FakeSpice(12, glitches={5: every})
+    monkeypatch.setattr(mod_run, "run_ngspice", fake)
+    runs, reruns, kept = mod_run.simulate(arguments(12), environment(tmp_path), log=lambda _: 0)
+    assert [run[1:] for run in fake.runs[1:]] == [bulk(), tight(0), tight(1), bulk()]
+    assert (reruns, kept) == (2, [5])
+    lines = mod_run.figures(arguments(12), tmp_path, 1.2)
+    assert "glitches = 1" in lines
+
+
+@pytest.mark.parametrize("clocks", [(5, 9), (9, 5)])
+def test_the_earliest_glitch_is_rerun_first(tmp_path, monkeypatch, clocks):
+    fake = FakeSpice(12, glitches={clock: (mod_run.BULK,) for clock in clocks})
+    monkeypatch.setattr(mod_run, "run_ngspice", fake)
+    runs, reruns, kept = mod_run.simulate(arguments(12), environment(tmp_path), log=lambda _: 0)
+    assert [run[1:] for run in fake.runs[1:]] == [bulk(), tight(0), bulk(), tight(0), bulk()]
+    assert "run001_edge005.txt" in (tmp_path / "run001.sp").read_text()
+    assert "run003_edge009.txt" in (tmp_path / "run003.sp").read_text()
+    assert reruns == 2
+
+
+def test_breakpoints_cover_the_edges_and_the_strobe_only():
+    start = mod_run.lead_time(4)
+    times = np.array(mod_run.breakpoints(start, mod_run.lead_time(5) + 320e-9, 18e-9, 10e-12))
+    edge = mod_run.TSTART + 4 * mod_run.TCLK - start
+    assert np.all(np.diff(times) > 0) and np.max(np.diff(times)[np.diff(times) < 1e-9]) < 10.1e-12
+    for low, high in ((edge - 0.2e-9, edge + 2.5e-9), (edge + 16e-9, edge + 23e-9),
+                      (edge + mod_run.TCLK / 2 - 0.2e-9, edge + mod_run.TCLK / 2 + 2.5e-9)):
+        inside = times[(times >= low - 1e-15) & (times <= high + 1e-15)]
+        assert len(inside) == pytest.approx((high - low) / 10e-12 + 1, abs=1)
+    assert not np.any((times > edge + 30e-9) & (times < edge + 900e-9))
+
+
+def test_an_overload_steps_its_input_in_phase_2_of_its_last_clock():
+    args = arguments(512)
+    args.x_first, args.x_first_clocks = 1.2, 64
+    values = mod_run.levels(args, 1.2)
+    assert values["vip0"] - values["vin0"] == pytest.approx(0.48)
+    assert values["vip"] - values["vin"] == pytest.approx(0.4 / 11)
+    assert mod_run.lead_time(64) - 400e-9 == pytest.approx(values["t_step"])
+    x = mod_run.inputs(args)
+    assert (x(64), x(65)) == (1.2, X)
+    later = mod_run.deck("* cells", values, "run09", mod_run.lead_time(70), {"a": 0.2}, [], 1e-6,
+                         "50n", ["a"])
+    assert f"vip ip_s 0 pwl(0 {values['vip']}" in later

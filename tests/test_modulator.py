@@ -202,3 +202,39 @@ def test_decisions_without_u2_fail():
     del table["u2n"]
     with pytest.raises((WaveError, KeyError)):
         wrong_decisions(table, Clocks(table, VDD), 1, 256, VDD)
+
+
+def overload_case(clip=1.7, first=64, clocks=512):
+    from loop import loop_states
+    x = lambda n: 1.2 if n <= first else 1 / 11  # noqa: E731
+    u1, u2, stream = loop_states(x, clocks, clip=clip)
+    peak = np.maximum(np.maximum(np.abs(u1[:-1]), np.abs(u1[1:])),
+                      np.maximum(np.abs(u2[:-1]), np.abs(u2[1:])))
+    return stream, peak >= clip - 0.05
+
+
+def test_recovery_known_answer():
+    from ophrel.modulator import recovery
+    stream, clipped = overload_case()
+    last = int(np.flatnonzero(clipped)[-1]) + 1
+    back = recovery(stream, clipped, 1 / 11, 64)
+    assert back is not None and back >= last + 1 - 64
+    assert weighted_mean(stream, skip=64 + back, count=224) == pytest.approx(1 / 11, abs=0.01)
+    # one clipped clock later moves the answer past it
+    clipped[64 + back + 10] = True
+    assert recovery(stream, clipped, 1 / 11, 64) >= back + 11
+
+
+def test_recovery_of_a_wrong_level_is_none():
+    from ophrel.modulator import recovery
+    stream, clipped = overload_case()
+    assert recovery(stream, clipped, -1 / 11, 64) is None
+
+
+def test_recovery_needs_a_window_after_the_overload():
+    from ophrel.modulator import recovery
+    stream, clipped = overload_case(clocks=256)
+    with pytest.raises(WaveError):
+        recovery(stream, clipped, 1 / 11, 64)
+    with pytest.raises(WaveError):
+        recovery(stream, clipped[:-1], 1 / 11, 16)
