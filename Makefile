@@ -19,8 +19,10 @@ RUN_DIR := build/signoff/$(basename $(notdir $(CONFIG))).sim.mod_tt/spec/mod_tt/
 run:
 	@mkdir -p build; \
 	$(SIGNOFF) sim $(CONFIG) mod_tt --corner tt > build/run.txt 2>&1 & sim=$$!; \
-	tail -n 0 -F --pid=$$sim $(RUN_DIR)/command.log 2>/dev/null | grep --line-buffered '^mod_run: clock' >&2 & \
-	wait $$sim; status=$$?; cat build/run.txt; \
+	last=; while kill -0 $$sim 2>/dev/null; do sleep 10; \
+	  line=$$(grep '^mod_run: clock' $(RUN_DIR)/command.log 2>/dev/null | tail -n 1); \
+	  if [ -n "$$line" ] && [ "$$line" != "$$last" ]; then echo "$$line" >&2; last=$$line; fi; \
+	done; wait $$sim; status=$$?; cat build/run.txt; \
 	$(PYTHON) benches/mod_plot.py $(RUN_DIR) --vdd 1.2 || status=1; exit $$status
 
 # overload and recovery on transistors at ss_cold (review R9, L5, F5), over an hour; not in CI.
