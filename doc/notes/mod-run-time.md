@@ -38,13 +38,14 @@ and from 2 ns before to 5 ns after p1 rises) takes about 14700 time points and 1
 for its one clock, and a glitch also throws away the rest of its piece. So the bulk takes chgtol
 1e-17, in pieces of 16 clocks. Runs made with the check, beside one to two other simulations of
 this project and those of other work on the 8 cores (`signoff sim signoff/ophrel.toml BENCH
---corner CORNER`; ideal weighted-mean error at 1/11 FS: 4.3e-5):
+--corner CORNER`; the ideal loop's error is 4.3e-5 at 1/11 FS):
 
 | bench | corner | pieces | minutes | glitches | reruns | err |
 |---|---|---|---|---|---|---|
 | mod_dc | ss_cold | 32 clocks | 30.2 | 0 | 0 | 4.3e-5 |
 | mod_dc | ff_hot | 32 clocks, stopped by hand at clock 94 | 20.4 for 94 clocks | | 3 | |
 | mod_dc | ff_hot | 16 clocks | 32.2 | 0 | 4 | 4.3e-5 |
+| mod_tt (make run) | tt | 16 clocks | 28.1 | 0 | 2 | 1.6e-4 |
 | overload (512 clocks) | ss_cold | 32 clocks | 56.9 | 0 | 0 | recovery in 20 clocks |
 
 At ff_hot the reruns were all of one kind: D flipped at the falling CLK edge with p1 still high
