@@ -24,3 +24,8 @@ ss_cold 1.82 ns from 1.74 ns). stab2 took it for another reason: in one sign-off
 transient stopped with "timestep too small" at ss_cold, and with 1e-15 it ran through (79.6 and
 84.9 deg, as before). That stop is the one of the note on the modulator transient, and the tighter
 tolerance only moved it off this run; it is not a cure.
+
+Later: the modulator runs now take chgtol 1e-17 for the bulk of each conversion, and every run is
+checked clock by clock, a glitched clock rerun tighter still (note: comparator latch flips at the
+strobe; architecture: a clean run). 1e-16 still let the latch flip at the strobe in about one
+ff_hot clock in five.
