@@ -59,7 +59,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration except the locked limits; the verdict is the last line of each
-signoff: pending layout
+signoff: pending netlist
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -117,7 +117,13 @@ clean:
 	rm -rf build
 
 # the drawn first integrator (architecture: the drawn first integrator); the PNG: klayout -zz -r layout/int1_png.py
-.PHONY: layout
+.PHONY: layout netlist
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
+
+# the netlist that the models configuration simulates: Magic's extraction of the drawn int1 with
+# its one-finger devices joined as in the schematic (layout/merge_fingers.py)
+netlist: layout
+	$(SIGNOFF) extract signoff/int1.toml int1
+	$(PYTHON) layout/merge_fingers.py build/extracted/int1.spice build/netlists/int1.spice

@@ -45,15 +45,15 @@ xl2 vdda 0 o2p o2n vcma vcmi2 0 vdda 0 vdda int2in
 .subckt int1wires vss vgp vgn outp outn cmc tp tn bp bn d1n d1p za zb tail s3n s3p dcm vbc vbl vbcm
 xwvgp vgp vss cparasitic c=250f
 xwvgn vgn vss cparasitic c=250f
-xwoutp outp vss cparasitic c=240f
-xwoutn outn vss cparasitic c=240f
-xwcmc cmc vss cparasitic c=75f
+xwoutp outp vss cparasitic c=245f
+xwoutn outn vss cparasitic c=245f
+xwcmc cmc vss cparasitic c=80f
 xwtp tp vss cparasitic c=100f
 xwtn tn vss cparasitic c=100f
-xwbp bp vss cparasitic c=235f
-xwbn bn vss cparasitic c=235f
-xwd1n d1n vss cparasitic c=85f
-xwd1p d1p vss cparasitic c=85f
+xwbp bp vss cparasitic c=255f
+xwbn bn vss cparasitic c=255f
+xwd1n d1n vss cparasitic c=90f
+xwd1p d1p vss cparasitic c=90f
 xwza za vss cparasitic c=100f
 xwzb zb vss cparasitic c=100f
 xwtail tail vss cparasitic c=180f
