@@ -55,6 +55,10 @@ PAST = 20e-9
 # other state in one accepted step just before the strobe in 24 of 30 clocks at ff_hot, with
 # 1e-16 in 9 of 40, with 1e-17 in none of 30 (note: comparator latch flips at the strobe)
 BULK = "chgtol=1e-17"
+# the bulk's step across CLK's edges: on the extracted int1 the latch flipped at the falling CLK
+# edge, p1 still high, in about one ff_hot clock in five, each a tight rerun of a few minutes
+# (note: modulator runs on the extracted int1 ran at half speed)
+BULK_STEP = 20e-12
 # reruns of a glitched clock: options, maximum step, and the step forced across the CLK edges and
 # the strobe by breakpoints
 TIGHT = (("chgtol=1e-17 reltol=1e-5", "50n", 10e-12), ("chgtol=1e-18 reltol=1e-6", "10n", 5e-12))
@@ -196,14 +200,16 @@ def deck(netlist, values, name, start, state, pauses, stop, tmax, nodes, options
 def breakpoints(start, stop, p1_lag, step):
     """Local times a `step` apart across each CLK edge and each strobe in global [start, stop].
 
-    `p1_lag` is p1's mid-supply crossing after CLK starts to rise.
+    `p1_lag` is p1's mid-supply crossing after CLK starts to rise; None leaves the strobes out.
     """
     windows = []
     first = math.floor((start - TSTART) / TCLK)
     for index in range(max(first, 0), math.ceil((stop - TSTART) / TCLK) + 1):
         rise = TSTART + index * TCLK
-        for at, (before, after) in ((rise, EDGE_WINDOW), (rise + TCLK / 2, EDGE_WINDOW),
-                                    (rise + p1_lag, STROBE_WINDOW)):
+        windows_here = [(rise, EDGE_WINDOW), (rise + TCLK / 2, EDGE_WINDOW)]
+        if p1_lag is not None:
+            windows_here.append((rise + p1_lag, STROBE_WINDOW))
+        for at, (before, after) in windows_here:
             low, high = max(at + before, start), min(at + after, stop)
             if low < high:
                 windows.append((low, high))
@@ -398,7 +404,7 @@ def simulate(args, env, log=None):
         start = joint.start
         pauses = [(index, lead_time(index) - start) for index in range(joint.edge + 1, last_edge + 1)]
         stop = end if last_edge == args.nclk else TSTART + last_edge * TCLK + PAST
-        breaks = breakpoints(start, stop, lag, step) if step else []
+        breaks = breakpoints(start, stop, lag, step) if step else breakpoints(start, stop, None, BULK_STEP)
         run_ngspice(folder, name, deck(netlist, values, name, start, joint.state, pauses,
                                        stop - start, tmax, nodes, options, breaks))
         reruns += bool(glitched)

@@ -198,7 +198,7 @@ def arguments(nclk):
 
 
 def bulk(tmax="50n"):
-    return (tmax, mod_run.BULK, False)
+    return (tmax, mod_run.BULK, True)
 
 
 def tight(level):
@@ -272,6 +272,17 @@ def test_breakpoints_cover_the_edges_and_the_strobe_only():
         inside = times[(times >= low - 1e-15) & (times <= high + 1e-15)]
         assert len(inside) == pytest.approx((high - low) / 10e-12 + 1, abs=1)
     assert not np.any((times > edge + 30e-9) & (times < edge + 900e-9))
+
+
+def test_bulk_breakpoints_cover_the_clk_edges_and_not_the_strobe():
+    start = mod_run.lead_time(4)
+    times = np.array(mod_run.breakpoints(start, mod_run.lead_time(5) + 320e-9, None, 20e-12))
+    edge = mod_run.TSTART + 4 * mod_run.TCLK - start
+    for low, high in ((edge - 0.2e-9, edge + 2.5e-9),
+                      (edge + mod_run.TCLK / 2 - 0.2e-9, edge + mod_run.TCLK / 2 + 2.5e-9)):
+        inside = times[(times >= low - 1e-15) & (times <= high + 1e-15)]
+        assert len(inside) == pytest.approx((high - low) / 20e-12 + 1, abs=1)
+    assert not np.any((times > edge + 3e-9) & (times < edge + 900e-9))
 
 
 def test_an_overload_steps_its_input_in_phase_2_of_its_last_clock():
