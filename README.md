@@ -8,9 +8,12 @@ and 0 to 85 C. Full scale is 0.4 V differential. A test mode ties the input pair
 passes a DC level from the tester, so that offset and DC transfer can be read without capturing
 the bitstream.
 
-This is the first cut in transistors. Every analog block is a hand-written SPICE subcircuit in
-`blocks/`, and every transistor row of the specification has an ngspice testbench in `benches/`.
-The model, the test logic and the layout of the first integrator are not built yet.
+Every analog block is a hand-written SPICE subcircuit in `blocks/`, and every transistor row of
+the specification has an ngspice testbench in `benches/`. The first integrator (OTA1, its
+common-mode feedback, the sampling and DAC switches and the common-centroid C1/C2 array) is drawn
+by a klayout.db script with the kit's PCells (`layout/int1.py`), is clean in DRC and LVS, and every
+bench that holds int1, the whole modulator included, simulates its extracted netlist. The model,
+the test logic and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -43,93 +46,129 @@ scm, st), so the signal path keeps a single switch.
 | comparator | blocks/comparator.sp | StrongARM latch with NAND SR latch |
 | clkgen | blocks/clkgen.sp | non-overlapping and delayed phases, test-mode and DAC gating |
 | sdm | blocks/sdm.sp | the modulator |
+| int1 layout | layout/int1.py | the drawn first integrator, written to build/gds/int1.gds |
+
+![int1 layout](doc/int1_layout.png)
+
+The picture is made by `layout/int1_png.py` from the drawn int1 (480.9 x 322.6 um). The capacitor
+array is at the top, with the Miller and CMFB capacitors to its right, and the five transistor rows
+are below it, joined by metal trunks on the left.
 
 ## Results
 
-All figures are from the schematic, with junction areas and estimated wire loads: nothing is drawn
-or extracted yet. They come from the `signoff run signoff/ophrel.toml` that `.ci/run` made on a
-clean clone of commit 1452bf7 (2026-12-23, verdict SIGNOFF OPEN), and the table was printed from
-that run's `spec/values.csv` by `doc/results_table.py`. The offset row is the mean -3 sigma to
-mean +3 sigma of 40 mismatch samples at tt. The rows of the modulator on transistors are 256-clock
-runs of the whole circuit from power-up. ngspice stops now and then at a clock edge with the kit's
-compiled device models, so `benches/mod_run.py` runs each conversion in pieces: after a stop the
-next piece starts from every node voltage of the last phase 2 reached, and the clock that stopped
-is run again with a smaller time step. The decisions rows count bits against the sign of the
-comparator's input, the mark of a latch flipped by the simulator (see the note on wrong
-comparator decisions at ff_hot).
+The figures come from the `signoff run` of every configuration in signoff/ that `.ci/run` made on
+a clean clone of commit 3640c73 (2026-12-23, verdicts SIGNOFF PASS for int1 and SIGNOFF OPEN for
+ophrel), and the table was printed from those runs' `spec/values.csv` by `doc/results_table.py`.
+The netlist column is signoff's: "layout" is int1 alone, extracted, and "configured" is the
+models configuration's netlists, that is the extracted int1 in every bench that holds int1 (the
+modulator runs, settle, ota1_gain, noise, offset, ota1_range and stab1's clocked copy) and the
+schematic for every other block. The extracted netlist is Magic's, with its one-finger devices joined as in the
+schematic (note: modulator runs on the extracted int1 ran at half speed). stab1 opens the loop
+between OTA1 and its network, so it runs the schematic's int1net and ota1 with the drawn block's
+extracted wiring capacitance as explicit loads. The offset row is the mean -3 sigma to mean +3
+sigma of 40 mismatch samples at tt.
 
-| row | limit | unit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| sndr | >= 76 | dB |  |  |  | not built yet |
-| sndr_stretch | >= 80 | dB |  |  |  | not built yet |
-| model_agree | <= 0.005 |  |  |  |  | not built yet |
-| noise | <= 16 | uVrms | 13.05 | 12.31 | 14.58 | met |
-| noise_stretch | <= 12 | uVrms | 13.05 | 12.31 | 14.58 | missed (stretch) |
-| ota1_gain | >= 60 | dB | 73.67 | 73.67 | 71.23 | met |
-| settle | <= 700 | ns | 435.1 | 570.4 | 331.3 | met |
-| dc_mean | <= 0.01 |  | 4.3e-05 | 4.3e-05 | 0.005488 | met |
-| function_tt | <= 0.01 |  | 0 |  |  | met |
-| swing1 | <= 0.68 | V | 0.5743 |  |  | met |
-| swing2 | <= 0.68 | V | 0.39 |  |  | met |
-| power | <= 260 | uW | 95.01 |  |  | met |
-| offset | >= -6 and <= 6 | mV | -1.085 to 0.8375 |  |  | met |
-| ota1_pm | >= 60 | deg | 75.5 | 78.51 | 70.16 | met |
-| ota1_cm_pm | >= 45 | deg | 57.69 | 59.73 | 55.07 | met |
-| ota2_pm | >= 60 | deg | 76.09 | 79.65 | 71.95 | met |
-| ota2_cm_pm | >= 45 | deg | 84.33 | 84.94 | 82.26 | met |
-| bias_startup | <= 20 | us | 0.06408 | 0.2645 | 0.03536 | met |
-| logic_bench | <= 0 |  |  |  |  | not built yet |
-| logic_reset | <= 0 |  |  |  |  | not built yet |
-| flow_setup | >= 0 | ns |  |  |  | not built yet |
-| flow_hold | >= 0 | ns |  |  |  | not built yet |
-| flow_drc | <= 0 |  |  |  |  | not built yet |
-| test_offset_mode | <= 0.01 |  | 0 | 0 | 0 | met |
-| test_level_mode | <= 0.01 |  | 4.3e-05 | 0.000115 | 4.3e-05 | met |
-| decisions_dc | <= 0 |  | 0 | 0 | 0 | met |
-| decisions_tt | <= 0 |  | 0 |  |  | met |
-| decisions_test_cm | <= 0 |  | 0 | 0 | 0 | met |
-| decisions_test_dc | <= 0 |  | 0 | 0 | 0 | met |
-| ota1_input_range | >= 1 |  | 1 | 1 | 1 | met |
-| int2_settle | <= 700 | ns | 464.3 | 644.4 | 314.6 | met |
-| comparator_time | <= 50 | ns | 0.698 | 1.822 | 0.402 | met |
-| comparator_right | >= 1 |  | 1 | 1 | 1 | met |
-| phase_gap | >= 5 | ns | 12.93 | 14.87 | 12.95 | met |
-| phase_gap_max | <= 30 | ns | 13.45 | 15.69 | 13.33 | met |
-| early_switch | >= 3 and <= 8 | ns | 4.21 | 5.04 | 4.08 | met |
-| clock_gating | >= 1 |  | 1 | 1 | 1 | met |
+| row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|---|
+| sndr | >= 76 | dB |  |  |  |  | not built yet |
+| sndr_stretch | >= 80 | dB |  |  |  |  | not built yet |
+| model_agree | <= 0.005 |  |  |  |  |  | not built yet |
+| noise | <= 16 | uVrms | 12.8 | 12.12 | 14.26 | configured | met |
+| noise_stretch | <= 12 | uVrms | 12.8 | 12.12 | 14.26 | configured | missed (stretch) |
+| ota1_gain | >= 60 | dB | 73.54 | 73.48 | 71.11 | configured | met |
+| settle | <= 700 | ns | 478.8 | 620.3 | 363.6 | configured | met |
+| dc_mean | <= 0.01 |  | 0.000359 | 0.000359 | 0.000359 | configured | met |
+| function_tt | <= 0.01 |  | 0.001422 |  |  | configured | met |
+| swing1 | <= 0.68 | V | 0.6089 |  |  | configured | met |
+| swing2 | <= 0.68 | V | 0.3981 |  |  | configured | met |
+| power | <= 260 | uW | 95.02 |  |  | configured | met |
+| offset | >= -6 and <= 6 | mV | -1.041 to 0.8678 |  |  | configured | met |
+| ota1_pm | >= 60 | deg | 70.59 | 74.46 | 65.61 | configured | met |
+| ota1_cm_pm | >= 45 | deg | 57.52 | 59.02 | 55.16 | configured | met |
+| ota2_pm | >= 60 | deg | 81.17 | 86.19 | 76.9 | configured | met |
+| ota2_cm_pm | >= 45 | deg | 87.44 | 88.3 | 84.85 | configured | met |
+| bias_startup | <= 20 | us | 0.06408 | 0.2645 | 0.03536 | configured | met |
+| logic_bench | <= 0 |  |  |  |  |  | not built yet |
+| logic_reset | <= 0 |  |  |  |  |  | not built yet |
+| flow_setup | >= 0 | ns |  |  |  |  | not built yet |
+| flow_hold | >= 0 | ns |  |  |  |  | not built yet |
+| flow_drc | <= 0 |  |  |  |  |  | not built yet |
+| test_offset_mode | <= 0.01 |  |  | 0 | 0 | configured | met |
+| test_level_mode | <= 0.01 |  |  | 4.3e-05 | 0.000201 | configured | met |
+| decisions_dc | <= 0 |  | 0 | 0 | 0 | configured | met |
+| decisions_tt | <= 0 |  | 0 |  |  | configured | met |
+| decisions_test_cm | <= 0 |  |  | 0 | 0 | configured | met |
+| decisions_test_dc | <= 0 |  |  | 0 | 0 | configured | met |
+| glitches_dc | <= 0 |  | 0 | 0 | 0 | configured | met |
+| glitches_tt | <= 0 |  | 0 |  |  | configured | met |
+| glitches_test_cm | <= 0 |  |  | 0 | 0 | configured | met |
+| glitches_test_dc | <= 0 |  |  | 0 | 0 | configured | met |
+| ota1_input_range | >= 1 |  | 1 | 1 | 1 | configured | met |
+| int2_settle | <= 700 | ns | 415.8 | 571.9 | 280.5 | configured | met |
+| comparator_time | <= 50 | ns | 0.698 | 1.822 | 0.402 | configured | met |
+| comparator_right | >= 1 |  | 1 | 1 | 1 | configured | met |
+| phase_gap | >= 5 | ns | 12.76 | 14.62 | 12.8 | configured | met |
+| phase_gap_max | <= 30 | ns | 13.42 | 15.64 | 13.3 | configured | met |
+| early_switch | >= 3 and <= 8 | ns | 4.23 | 5.068 | 4.099 | configured | met |
+| clock_gating | >= 1 |  | 1 | 1 | 1 | configured | met |
+| int1_settle | <= 700 | ns | 479.8 | 621.5 | 364.7 | layout | met |
 
-One modulator run at ss_cold (mod_dc, 256 clocks) took 26.7 minutes in that run, beside seven
-other simulations on 8 cores, and 20.8 minutes in a `signoff sim` run beside two others. The
-design review budgets 8 core-minutes, so that budget is not met, and the whole CI run took 49
-minutes against its 30-minute aim (see the note on the modulator run time).
+The modulator rows are 256-clock runs of the whole circuit from power-up, checked clock by clock
+(architecture: a clean run). D may change only in the comparator's decision window, and each
+integrator's step must follow the loop equations within 0.02 FS. A clock that breaks either rule
+is thrown away with the rest of its piece and rerun from its saved state with tighter settings.
+The glitches rows count what comes back under two such reruns. The test-mode rows run at ss_cold
+and ff_hot, and `make test-mode-tt` records tt.
+
+In that run each of the eight modulator runs took 39 to 44 minutes, beside the other seven, with
+no tight rerun, and the whole of `.ci/run` took 48.9 minutes and 370 CPU-minutes. The design
+review budgets 8 core-minutes a run and 200 CPU-minutes for CI, so neither budget is met (see the
+note on the modulator run time and signoff/pending).
+
+Recorded runs outside CI are in doc/runs/: the crossings (twelve corners beyond the three of
+sign-off, on the schematic), the mismatch samples at the three corners with the comparator's
+offset (mean -1.2 mV, sigma 5.6 mV at tt), the overload case at ss_cold (back to a clean 1/11 FS
+conversion 20 clocks after 64 clocks at 1.2 FS), and the switch on-resistance (DAC gate 3.79 kohm
+at vcm, 1.08 V, ss_cold, against 5).
 
 ## Use
 
 Two commands set up and run the main job, and a third runs the tests that CI runs:
 
 ```
-make setup    # Python packages of requirements.txt (numpy, pytest)
-make run      # one modulator conversion at typical (mod_tt), figures on the last lines
-make test     # unit tests, the open items, then signoff run on every configuration in signoff/
+make setup    # Python packages of requirements.txt (numpy, pytest, matplotlib)
+make run      # one modulator conversion at typical (mod_tt), about half an hour
+make test     # unit tests, the open items, the layout, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what the tests use and calls `make test`. Other targets: `make sim BENCH=settle
-CORNER=ss_cold` runs one testbench at one corner, `make pending` prints the open items, `make ron`
-and `make range` record the switch on-resistance and OTA1 input-range runs in `doc/runs/`.
+`make run` prints the clocks done as it goes, then the figures, and plots u1, u2 and the bits of
+that run into `build/signoff/ophrel.sim.mod_tt/spec/mod_tt/tt/mod.png`. `.ci/run` installs what the
+tests use, calls `make test` and prints its wall and CPU time. Other targets:
 
-The project needs ngspice (45), the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy and
-pytest (`requirements.txt`), and the sign-off command `signoff`. `signoff` is the project's
-sign-off: it runs the testbenches at every corner and holds each figure to the specification's
-limits. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that fails is listed in `signoff/pending`, with its best figure.
+| target | what it does |
+|---|---|
+| make sim BENCH=settle CORNER=ss_cold | one testbench at one corner |
+| make layout | draws int1 into build/gds/int1.gds |
+| make pending | prints the open items |
+| make crossings | each block's short benches at the crossings of the supply, temperature, process and passive ranges, recorded in doc/runs/crossings.md |
+| make mismatch | the offset row's 40 samples at the three corners and the comparator's offset over 40 samples, recorded in doc/runs/mismatch.md |
+| make overload | the whole modulator at ss_cold, 1.2 FS for 64 clocks then 1/11 FS, recorded in doc/runs/overload.md |
+| make test-mode-tt | the two test-mode runs at tt, which CI runs at ss_cold and ff_hot only, recorded in doc/runs/test_mode_tt.md |
+| make ron, make range | switch on-resistance and OTA1 input range, recorded in doc/runs/ |
+
+The project needs ngspice (45), the IHP SG13G2 PDK under `PDK_ROOT`, KLayout with the kit's
+PCells, Python 3 with the packages of `requirements.txt`, and the sign-off command `signoff`, which
+runs DRC, LVS and extraction of the drawn block with the tools it brings. `signoff` is the
+project's sign-off: it runs the testbenches at every corner and holds each figure to the
+specification's limits. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that fails is listed in `signoff/pending`, with its best figure.
 
 ## Documents
 
 | document | contents |
 |---|---|
-| doc/design_review.rst | design review of the plan: failing cases, severity and fixes |
-| doc/review.md | each review finding, the test or run that answers it, and its result |
+| doc/design_review.rst | every finding of the design reviews: failing case, severity, fix, the test or run that answers it, and its result |
 | doc/test-logic.md | the test logic's ports, counting and reading sequence (not built yet) |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
-| doc/runs/ | recorded runs outside CI |
+| doc/runs/ | recorded runs outside CI: crossings, mismatch, overload, test mode at tt, switch on-resistance, OTA1 input range |
 | signoff/pending | every unmet row and every part not built yet |

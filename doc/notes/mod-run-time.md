@@ -54,3 +54,8 @@ and the DAC took the wrong sign (a step error of about 1 FS on both integrators)
 rerun. The same flip came at the rising CLK edge at tt (mod_tt, clocks 41 and 70).
 The budget of 8 core-minutes is still missed by about four times: the check buys clean runs,
 not time.
+
+In the sign-off run of commit 3640c73 (extracted int1 with its fingers joined, a 20 ps step across
+the CLK edges, eight modulator runs beside each other on the 8 cores) each run took 39 to 44
+minutes with no tight rerun, and .ci/run took 48.9 minutes and 370 CPU-minutes, against the 200
+that a 2-core machine lands in 120 minutes.
