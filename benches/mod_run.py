@@ -2,8 +2,8 @@
 
 ngspice with the kit's compiled PSP models stops now and then with "timestep too small" at a clock
 edge: an iterate turns every node to nan and each smaller step fails too (design note: modulator
-transient stops with "timestep too small"). The conversion therefore runs in pieces of up to 32
-clocks. Each piece writes every circuit node's voltage at the first time point past each pause, in
+transient stops with "timestep too small"). The conversion therefore runs in pieces of up to 16
+clocks, each with a 20 ps step forced by breakpoints across the CLK edges. Each piece writes every circuit node's voltage at the first time point past each pause, in
 phase 2 of every clock, 300 ns before CLK rises. The next piece starts from such a state: `.ic`
 holds the nodes for the operating point only, the models' internal nodes settle in it, and the
 transient then runs free, with DC sources and the clock timed to the same edges. After a stop, the

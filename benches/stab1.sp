@@ -39,7 +39,7 @@ xn2 vdda 0 ina inb ta tb vcma vrpa vrna vcmi2 0 vdda vdda 0 0 vdda 0 vdda 0 vdda
 xl2 vdda 0 o2p o2n vcma vcmi2 0 vdda 0 vdda int2in
 
 * wiring of the drawn int1, from its extraction (signoff extract, C only): each net's total with the
-* coupling to its other side counted twice, the larger side on both. int1net and ota1 are the
+* coupling to its other side counted twice, the larger side on both, rounded up. int1net and ota1 are the
 * schematic here, since the loop opens between them, so without these the margins would be those
 * of an undrawn block
 .subckt int1wires vss vgp vgn outp outn cmc tp tn bp bn d1n d1p za zb tail s3n s3p dcm vbc vbl vbcm
