@@ -31,6 +31,10 @@ while trun < 2
     tran 1u 1.04m 0 200n
   end
   let tend = tran.time[length(tran.time) - 1]
+  * for the datasheet's start-up plot (doc/plots.py)
+  if trun = 0
+    wrdata bias_wave.txt i(vm1) v(vdd)
+  end
   let t90 = 0.9 * tr
   let ifin = -1
   let tstart = tend - 5u

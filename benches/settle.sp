@@ -25,6 +25,8 @@ rin in_s inn 1k
 save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) i(vdd)
 tran 0.5n $&tstop 0 2n
 let vd = v(u1p) - v(u1n)
+* for the datasheet's settling plot (doc/plots.py)
+wrdata settle_wave.txt vd
 let avid = abs(v(xdut.vgn) - v(xdut.vgp))
 let fail = 0
 let tworst = -1
