@@ -7,7 +7,7 @@ CONFIG ?= signoff/ophrel.toml
 BENCH ?= mod_tt
 CORNER ?= tt
 
-.PHONY: setup run overload test-mode-tt test unit signoff sim pending lock ron range crossings mismatch clean
+.PHONY: setup run overload test-mode-tt test unit signoff sim pending lock ron range crossings mismatch model-blocks clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -112,6 +112,16 @@ mismatch:
 	$(SIGNOFF) sim -j 3 --samples 40 --out build/mismatch/comp_offset_tt $(MISMATCH_CONFIG) comp_offset --corner tt \
 	  > build/mismatch/comp_offset_tt.log 2>&1 || status=1; \
 	$(PYTHON) doc/run_tables.py mismatch $(MISMATCH_CONFIG) build/mismatch > doc/runs/mismatch.md; exit $$status
+
+# the model's block parameters at tt, ss_cold and ff_hot (benches/model_blocks.py), outside ci
+MODEL_BLOCKS_CONFIG := runs/model_blocks.toml
+
+model-blocks:
+	mkdir -p build doc/runs
+	status=0; \
+	$(SIGNOFF) sim -j 2 --out build/signoff/model_blocks $(MODEL_BLOCKS_CONFIG) model_blocks --corner tt,ss_cold,ff_hot \
+	  > build/model_blocks.log 2>&1 || status=1; \
+	$(PYTHON) doc/run_tables.py model_blocks $(MODEL_BLOCKS_CONFIG) build/signoff/model_blocks > doc/runs/model_blocks.md; exit $$status
 
 clean:
 	rm -rf build
