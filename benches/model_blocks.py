@@ -175,7 +175,7 @@ def main():
         raise BenchError(f"not set: {', '.join(missing)}")
 
     def report(name, figures, cpu_s):
-        shown = ", ".join(f"{key} {value:.5g}" for key, value in figures.items())
+        shown = ", ".join(f"{key} {value + 0.0:.5g}" for key, value in figures.items())
         print(f"model_blocks: {name}: {shown} ({cpu_s:.1f} cpu-s)", flush=True)
 
     start = cpu_seconds()

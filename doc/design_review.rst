@@ -155,8 +155,10 @@ the schematic unless it says extracted.
      - medium
      - The model's clip level, the overload case and the stable input range take the continuous
        peak; the swing rows already do.
-     - make overload (continuous peaks printed)
-     - make overload prints the continuous peaks: u1 1.12 V and u2 1.08 V (2.8 and 2.7 FS) while overloaded at ss_cold; the model takes them in the next part
+     - make overload (continuous peaks printed); make model-blocks (clip levels)
+     - make overload prints the continuous peaks: u1 1.12 V and u2 1.08 V (2.8 and 2.7 FS) while overloaded at ss_cold;
+       make model-blocks (the model's block runs): the model clips int1 at its stop less the kick, 2.55 FS at
+       ss_cold (1.06 V less 41 mV), 2.76 at tt, 2.83 at ff_hot; int2 at 2.61-2.96 FS
    * - L1
      - With int1's layout key, the noise bench looked for capacitors between nets named exactly
        tp/bp and tn/bn, which the flat extracted netlist names xnet_tp and xnet_bp, so the noise

@@ -153,6 +153,7 @@ tests use, calls `make test` and prints its wall and CPU time. Other targets:
 | make crossings | each block's short benches at the crossings of the supply, temperature, process and passive ranges, recorded in doc/runs/crossings.md |
 | make mismatch | the offset row's 40 samples at the three corners and the comparator's offset over 40 samples, recorded in doc/runs/mismatch.md |
 | make overload | the whole modulator at ss_cold, 1.2 FS for 64 clocks then 1/11 FS, recorded in doc/runs/overload.md |
+| make model-blocks | the model's block parameters (OTA gains in their integrators, clip levels, comparator offset, noise) at tt, ss_cold and ff_hot, recorded in doc/runs/model_blocks.md |
 | make test-mode-tt | the two test-mode runs at tt, which CI runs at ss_cold and ff_hot only, recorded in doc/runs/test_mode_tt.md |
 | make ron, make range | switch on-resistance and OTA1 input range, recorded in doc/runs/ |
 
