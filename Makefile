@@ -7,7 +7,7 @@ CONFIG ?= signoff/ophrel.toml
 BENCH ?= mod_tt
 CORNER ?= tt
 
-.PHONY: setup run overload test-mode-tt test unit signoff sim pending lock ron range crossings mismatch clean
+.PHONY: setup run overload test-mode-tt test unit signoff sim logic flow pending lock ron range crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -69,6 +69,13 @@ pending:
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the test logic: icarus benches, then the ORFS flow into build/flow
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash logic/flow/run.sh
 
 lock:
 	$(SIGNOFF) lock

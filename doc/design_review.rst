@@ -71,13 +71,13 @@ the schematic unless it says extracted.
      - mod_test on transistors (tsel = 0, then a 1/11 FS tester level through 1 kohm); the logic
        takes tsel and restarts its window.
      - test_offset_mode and test_level_mode rows; the logic bench
-     - met: test_offset_mode 0 and test_level_mode at most 2.0e-4 at ss_cold and ff_hot, no glitch; tt not recorded yet (pending); the logic is not built yet
+     - met: test_offset_mode 0 and test_level_mode at most 2.0e-4 at ss_cold and ff_hot, no glitch; tt not recorded yet (pending); logic bench: a tsel change alone, after done and in the middle of a window, restarts the window (done falls on the third falling edge, counts 2234 as the bench's own), failures 0
    * - R8
      - The count crossed from CLK to sclk unsynchronised.
      - high
      - Freeze the count a clock before done; done through two flops to the sclk side.
      - logic bench and flow slack rows
-     - not built yet (the test logic and its flow are pending)
+     - met: logic bench with sclk running through a window and its reading, count 1024 as the bench's own, failures 0; flow (clk and sclk asynchronous, slow and fast, 5% derate): setup 14.08 ns, hold 0.12 ns, 0 violations after routing
    * - R9
      - Nothing ran above half scale, so the stable input range and overload recovery were unknown.
      - medium
@@ -104,15 +104,15 @@ the schematic unless it says extracted.
      - The sclk-side synchroniser and shift state are cleared asynchronously while the CLK-side
        done is low.
      - logic bench, two different counts with sclk stopped between them
-     - not built yet (the test logic is pending)
+     - met: 2048 then 2234 with sclk stopped between them, each equal to the bench's own count of the model's bits, failures 0
    * - T2
      - The sclk edge on which the count's MSB first appears on sdo was undefined, so a tester could
        read 512 for a zero input.
      - high
      - sclk stays low until done is high; rising edges 1 and 2 only synchronise, the count is
        loaded on rising edge 3, and the MSB is read on the falling edge after it.
-     - logic bench; the test-logic description
-     - rule written in the test-logic description; the logic bench is not built yet
+     - logic bench; the test-logic description; the planted fault count_loaded_on_sclk_edge_2
+     - met: the bench reads the MSB on the falling edge after rising edge 3 and every count matches, failures 0; with the count loaded on edge 2 every count reads doubled (4 failures)
    * - F1
      - mod_dc at ff_hot read 0.0055 against 4.3e-5 at tt and ss_cold: in one clock D fell at the
        CLK rising edge while p2d was still high, a 0.29 FS step error on u1 and 0.41 FS on u2; D
@@ -199,7 +199,7 @@ the schematic unless it says extracted.
      - make overload; the clean-run check's tests
      - make overload: 80 clipped clocks counted apart, 0 glitches; the tests of the check count a clipped stretch as clipped, not as a glitch
 
-Results are from the sign-off run that .ci/run made on a clean clone of commit 3640c73 (2026-12-23), unless the row names a recorded run.
+Results are from the sign-off run that .ci/run made on a clean clone of commit 3640c73 (2026-12-23), unless the row names a recorded run. The logic bench and flow figures (R7, R8, T1, T2) are from `signoff sim` runs of the benches logic and flow, not yet from a whole sign-off run.
 
 Checked and not taken: one reviewer of the plan expected the 40 mismatch samples of the offset
 row to run at every corner in CI. The sign-off command runs a row with samples at the typical

@@ -12,8 +12,10 @@ Every analog block is a hand-written SPICE subcircuit in `blocks/`, and every tr
 the specification has an ngspice testbench in `benches/`. The first integrator (OTA1, its
 common-mode feedback, the sampling and DAC switches and the common-centroid C1/C2 array) is drawn
 by a klayout.db script with the kit's PCells (`layout/int1.py`), is clean in DRC and LVS, and every
-bench that holds int1, the whole modulator included, simulates its extracted netlist. The model,
-the test logic and the datasheet are not built yet.
+bench that holds int1, the whole modulator included, simulates its extracted netlist. The test
+logic (SystemVerilog) counts the ones of the bitstream over a window and shifts the count out to
+the tester; it has a self-checking bench around the modulator model and goes through the kit's
+OpenROAD flow. The model and the datasheet are not built yet.
 
 ## Block diagram
 
@@ -31,6 +33,9 @@ the test logic and the datasheet are not built yet.
   test, tsel --->            sin/scm/st (sampling, gated by test mode), dp/dn (DAC, gated by d)
 
   [ bias ]  constant-gm beta multiplier on rppd, start-up; ib1 -> OTA1, ib2 -> OTA2, vcmi ~ 0.3 V
+
+  dout, clk, test, tsel --->[ test logic ]---> done      skip 32 clocks, count ones over 4096
+  rst_n, sclk ------------->[            ]---> sdo       13-bit count, MSB first on sclk
 ```
 
 Both integrators are bottom-plate sampled: the top-plate switch (p1) opens before the sampling
@@ -47,6 +52,7 @@ scm, st), so the signal path keeps a single switch.
 | clkgen | blocks/clkgen.sp | non-overlapping and delayed phases, test-mode and DAC gating |
 | sdm | blocks/sdm.sp | the modulator |
 | int1 layout | layout/int1.py | the drawn first integrator, written to build/gds/int1.gds |
+| test logic | logic/ophrel_test.sv | counts the ones of dout over 4096 clocks, shifts the count out on sclk |
 
 ![int1 layout](doc/int1_layout.png)
 
@@ -66,7 +72,9 @@ schematic for every other block. The extracted netlist is Magic's, with its one-
 schematic (note: modulator runs on the extracted int1 ran at half speed). stab1 opens the loop
 between OTA1 and its network, so it runs the schematic's int1net and ota1 with the drawn block's
 extracted wiring capacitance as explicit loads. The offset row is the mean -3 sigma to mean +3
-sigma of 40 mismatch samples at tt.
+sigma of 40 mismatch samples at tt. The five rows of the test logic come from `signoff sim` runs of the
+benches logic (netlist "RTL", around the ideal model) and flow ("routed": worst of the slow and
+fast libraries after extraction), not yet from a whole sign-off run; they have no analog corner.
 
 | row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|---|
@@ -88,11 +96,11 @@ sigma of 40 mismatch samples at tt.
 | ota2_pm | >= 60 | deg | 81.17 | 86.19 | 76.9 | configured | met |
 | ota2_cm_pm | >= 45 | deg | 87.44 | 88.3 | 84.85 | configured | met |
 | bias_startup | <= 20 | us | 0.06408 | 0.2645 | 0.03536 | configured | met |
-| logic_bench | <= 0 |  |  |  |  |  | not built yet |
-| logic_reset | <= 0 |  |  |  |  |  | not built yet |
-| flow_setup | >= 0 | ns |  |  |  |  | not built yet |
-| flow_hold | >= 0 | ns |  |  |  |  | not built yet |
-| flow_drc | <= 0 |  |  |  |  |  | not built yet |
+| logic_bench | <= 0 |  | 0 |  |  | RTL | met |
+| logic_reset | <= 0 |  | 0 |  |  | RTL | met |
+| flow_setup | >= 0 | ns | 14.08 |  |  | routed | met |
+| flow_hold | >= 0 | ns | 0.1198 |  |  | routed | met |
+| flow_drc | <= 0 |  | 0 |  |  | routed | met |
 | test_offset_mode | <= 0.01 |  |  | 0 | 0 | configured | met |
 | test_level_mode | <= 0.01 |  |  | 4.3e-05 | 0.000201 | configured | met |
 | decisions_dc | <= 0 |  | 0 | 0 | 0 | configured | met |
@@ -150,6 +158,8 @@ tests use, calls `make test` and prints its wall and CPU time. Other targets:
 | make sim BENCH=settle CORNER=ss_cold | one testbench at one corner |
 | make layout | draws int1 into build/gds/int1.gds |
 | make pending | prints the open items |
+| make logic | the test logic's bench and reset test in Icarus (bench logic) |
+| make flow | the test logic through the ORFS flow into build/flow, then its slack and violations (bench flow) |
 | make crossings | each block's short benches at the crossings of the supply, temperature, process and passive ranges, recorded in doc/runs/crossings.md |
 | make mismatch | the offset row's 40 samples at the three corners and the comparator's offset over 40 samples, recorded in doc/runs/mismatch.md |
 | make overload | the whole modulator at ss_cold, 1.2 FS for 64 clocks then 1/11 FS, recorded in doc/runs/overload.md |
@@ -168,7 +178,7 @@ OPEN means that everything that fails is listed in `signoff/pending`, with its b
 | document | contents |
 |---|---|
 | doc/design_review.rst | every finding of the design reviews: failing case, severity, fix, the test or run that answers it, and its result |
-| doc/test-logic.md | the test logic's ports, counting and reading sequence (not built yet) |
+| doc/test-logic.md | the test logic's ports, counting, reading sequence, benches and flow |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
 | doc/runs/ | recorded runs outside CI: crossings, mismatch, overload, test mode at tt, switch on-resistance, OTA1 input range |
 | signoff/pending | every unmet row and every part not built yet |
