@@ -7,7 +7,7 @@ CONFIG ?= signoff/ophrel.toml
 BENCH ?= mod_tt
 CORNER ?= tt
 
-.PHONY: setup run overload test-mode-tt test unit signoff sim logic flow pending lock ron range crossings mismatch clean
+.PHONY: setup run overload test-mode-tt test unit signoff sim logic flow logic-png pending lock ron range crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -76,6 +76,12 @@ logic:
 
 flow:
 	bash logic/flow/run.sh
+
+# the datasheet's picture of the routed logic, from the gds of make flow
+logic-png:
+	klayout -zz -rd gds=build/flow/results/ihp-sg13g2/ophrel_test/base/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd png=doc/logic_layout.png \
+	  -r logic/flow/layout_png.py
 
 lock:
 	$(SIGNOFF) lock

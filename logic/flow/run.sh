@@ -14,7 +14,7 @@ logs=$work/logs/ihp-sg13g2/ophrel_test/base
 if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/logic/flow/config.mk" LOGIC_HOME="$root/logic" \
     WORK_HOME="$work" FLOW_VARIANT=base NUM_CORES="${FLOW_CORES:-2}" \
-    "$logs/6_report.log") > "$work/flow.log" 2>&1; then
+    finish) > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
   echo "flow: the ORFS run failed (build/flow/flow.log)" >&2
   exit 1

@@ -85,3 +85,9 @@ the tester); test, tsel and rst_n are false paths into their synchronisers. Afte
 logic/flow/corner_slack.tcl writes each corner's worst slack per path group, and
 `python3 -m ophrel.flowreport` prints the worst setup and hold slack over both corners and the
 violations after detailed routing (the router's report, checked against its log).
+
+![routed test logic](logic_layout.png)
+
+The routed logic (`make logic-png`, from the GDS of `make flow`): 151 x 151 um die, a core of
+about 114 um square at 35% utilisation inside the kit's TopMetal power ring; the pins are on the
+top and bottom edges.
