@@ -7,7 +7,7 @@ CONFIG ?= signoff/ophrel.toml
 BENCH ?= mod_tt
 CORNER ?= tt
 
-.PHONY: setup run overload stable-range plots test-mode-tt test unit signoff sim pending lock ron range crossings mismatch model-blocks clean
+.PHONY: setup run overload stable-range plots test-mode-tt test unit signoff sim logic flow logic-png pending lock ron range crossings mismatch model-blocks clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -99,6 +99,19 @@ pending:
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the test logic: icarus benches, then the ORFS flow into build/flow
+logic:
+	bash benches/logic.sh
+
+flow:
+	bash logic/flow/run.sh
+
+# the datasheet's picture of the routed logic, from the gds of make flow
+logic-png:
+	klayout -zz -rd gds=build/flow/results/ihp-sg13g2/ophrel_test/base/6_final.gds \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd png=doc/logic_layout.png \
+	  -r logic/flow/layout_png.py
 
 lock:
 	$(SIGNOFF) lock
