@@ -10,7 +10,6 @@ clock by clock as every modulator run) for agree.
 """
 
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -54,7 +53,6 @@ def transistor_run(folder):
     """This bench's own 256-clock transistor conversion of 1/11 of full scale."""
     sdm = folder / "sdm"
     sdm.mkdir(exist_ok=True)
-    shutil.copy(folder / ".spiceinit", sdm / ".spiceinit")
     env = {**os.environ, "SIGNOFF_DIR": str(sdm)}
     with open(folder / "sdm.log", "w") as log:
         done = subprocess.run([sys.executable, str(ROOT / "benches" / "mod_run.py"), "--x=1/11",
@@ -73,6 +71,7 @@ def corner_parameters():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set") from error
+    (folder / "blocks").mkdir(exist_ok=True)
     parameters = block_parameters(header, netlist, folder / "blocks")
     modelsim.write_parameters(folder / "model_params.txt", parameters)
     return folder, modelsim.read_parameters((folder / "model_params.txt").read_text())

@@ -42,27 +42,49 @@ def status(spec, numbers):
     return f"{word} (stretch)" if spec.get("stretch") else word
 
 
+# what each bench simulates, for the source column
+EXTRACTED_BENCHES = ("mod_tt", "mod_dc", "mod_test_cm", "mod_test_dc", "noise", "ota1_gain", "settle",
+                     "offset", "ota1_range")
+SOURCES = {
+    "model": "model, parameters from block runs with the extracted int1",
+    "logic": "RTL in Icarus",
+    "flow": "routed logic, OpenROAD",
+    "stab1": "schematic, extracted wiring as loads",
+}
+
+
+def source(configuration, spec):
+    bench = spec["figure"].split(".")[0]
+    if configuration == "int1":
+        return "extracted int1 alone"
+    if spec["figure"] in ("model.agree", "model.wrong", "model.glitches"):
+        return "model and its own transistor run (extracted int1)"
+    if bench in SOURCES:
+        return SOURCES[bench]
+    if bench in EXTRACTED_BENCHES:
+        return "extracted int1, other blocks schematic"
+    return "schematic"
+
+
 def main(argv):
     """Arguments: NAME=FOLDER pairs, e.g. ophrel=build/signoff/ophrel/spec int1=build/signoff/int1/spec."""
     pairs = [argument.split("=", 1) for argument in argv[1:]] or [
         (name, ROOT / f"build/signoff/{name}/spec") for name in CONFIGURATIONS]
-    print("| row | limit | unit | tt | ss_cold | ff_hot | netlist | status |")
+    print("| row | limit | unit | tt | ss_cold | ff_hot | source | status |")
     print("|---|---|---|---|---|---|---|---|")
     for configuration, folder in pairs:
-        values, netlists = {}, {}
+        values = {}
         with open(Path(folder) / "values.csv", newline="") as handle:
             for record in csv.DictReader(handle):
                 where = record["where"].split(",")[0].strip()
                 number = f"{float(record['value']):.4g}"
                 values.setdefault((record["row"], where), []).append(number)
-                netlists.setdefault(record["row"], set()).add(record["netlist"])
         for spec in rows(configuration):
             found = [values.get((spec["name"], corner), []) for corner in CORNERS]
             numbers = [float(value) for cell in found for value in cell]
             cells = [" to ".join(cell) for cell in found]
-            netlist = ", ".join(sorted(netlists.get(spec["name"], ())))
             print(f"| {spec['name']} | {limit(spec)} | {spec.get('unit', '')} | " + " | ".join(cells)
-                  + f" | {netlist} | {status(spec, numbers)} |")
+                  + f" | {source(configuration, spec)} | {status(spec, numbers)} |")
     return 0
 
 
