@@ -1,0 +1,114 @@
+# Ophrel datasheet
+
+Ophrel is a second-order switched-capacitor delta-sigma modulator for the ECG channel of a
+wearable patch chip on IHP SG13G2. It samples a fully differential input at 512 kHz with a 1-bit
+quantizer and Boser-Wooley scaling (both integrators have a gain of one half), so that a
+decimation filter after it gives a 2 kHz band at an oversampling ratio of 128. It uses sg13_lv
+devices only. A test mode ties the input to common mode or takes a DC level from the tester, and a
+small logic block counts the bits, so that a production tester reads offset and DC transfer as a
+13-bit number over a serial port, without capturing the bitstream.
+
+## Block diagram
+
+```
+            tinp tinn (tester level)
+                 |
+  inp  ------+   v          u1p/u1n                u2p/u2n
+  inn  ------+->[ int1 ]-------------->[ int2 ]------------->[ comparator ]--> dout ---+
+                 C1 2 pF  C2 4 pF        C1' 0.5 pF C2' 1 pF   StrongARM + SR latch    |
+                 OTA1 + SC CMFB          OTA2 + SC CMFB                                 v
+  vrefp/vrefn -->  DAC (both integrators, from the decision)          rst_n, sclk -->[ test logic ]--> sdo, done
+  clk, test, tsel -->[ clkgen ]  non-overlapping phases, test-mode and DAC gating       ^ clk, test, tsel
+  [ bias ]  constant-gm bias with start-up; OTA currents and the OTAs' input common mode
+```
+
+The loop is
+
+    u1[n+1] = u1[n] + 1/2 (x[n] - v[n])
+    u2[n+1] = u2[n] + 1/2 (u1[n] - v[n])
+    v[n]    = sign(u2[n])
+
+with x, u and v in units of the reference, 0.4 V differential. The gain of one half in front of
+each integrator keeps both integrator outputs within about 1.7 times full scale (EE247 Lecture 24,
+"Switched-Capacitor Implementation 2nd Order Sigma-Delta Nodes Scaled for Maximum Dynamic Range"),
+and only the first integrator needs low noise and high accuracy, since the second integrator's and
+the comparator's errors are shaped by the first.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog in | differential input, full scale 0.4 V differential (+-0.2 V a side about vcm) |
+| tinp, tinn | analog in | tester level for the test mode (tsel = 1) |
+| vrefp, vrefn | analog in | references, vcm + 0.2 V and vcm - 0.2 V |
+| vcm | analog in | common mode, vdd / 2 |
+| clk | digital in | 512 kHz clock, phase 1 while high |
+| test | digital in | test mode: the sampling switches take tinp/tinn or vcm instead of inp/inn |
+| tsel | digital in | in test mode, 0 ties the input to vcm (offset), 1 takes tinp/tinn (DC transfer) |
+| dout | digital out | modulator bit, 1 for +1 |
+| rst_n | digital in | asynchronous reset of the test logic, active low |
+| sclk | digital in | tester shift clock, up to 25 MHz, asynchronous to clk |
+| sdo | digital out | the count, MSB first |
+| done | digital out | the count is frozen and can be read |
+
+## Operating conditions
+
+| parameter | condition |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | 0 to 85 C |
+| clock | 512 kHz (1953.125 ns), duty cycle 50% |
+| references | vrefp - vrefn = 0.4 V, centred on vcm = vdd / 2 |
+| input and tester common mode | vcm +- 25 mV |
+| input source impedance | 1 kohm a side, as simulated |
+| dout load | 50 fF of logic and wire, as simulated |
+
+The common-mode window comes from the first OTA's input range: its PMOS pair keeps 60 dB of gain
+with its input common mode within 50 mV of its nominal level at every corner (row
+ota1_input_range), and the input common mode moves that level one for one.
+
+## Timing
+
+Phase 1 (clk high) samples the input on C1 and u1 on C1'; phase 2 integrates against the DAC. The
+comparator decides at the start of phase 1, and dout holds the decision from about 50 ns after clk
+rises to the next rise of clk. The test logic samples dout on the falling edge of clk, and so
+should any decimation filter.
+
+## Test mode and its reading sequence
+
+With test high, int1's sampling switches take vcm (tsel = 0, offset) or tinp/tinn (tsel = 1, DC
+transfer) instead of inp/inn. The test logic counts the ones of dout over a fixed window and
+serves the count over sclk and sdo.
+
+| step | what happens |
+|---|---|
+| 1 | Set test and tsel. Any change of either restarts the window; done falls. |
+| 2 | The logic skips 32 clocks and counts the ones of the next 4096 bits (8.06 ms in all at 512 kHz). |
+| 3 | The count is frozen and done rises, 4132 clock falling edges after the change was synchronised. |
+| 4 | Keep sclk low until done is high. Rising sclk edges 1 and 2 only synchronise done. |
+| 5 | The count is loaded on rising edge 3. Read sdo on the falling edges: the MSB on the falling edge after rising edge 3, the LSB twelve falling edges later. |
+| 6 | For another reading, change tsel (or test) and start again from step 1; sclk may stop in between. |
+
+The count is 2048 (1 + x) for an input x in units of full scale, so 2048 at zero and 2234 at
+1/11 of full scale. The details are in the test logic's description.
+
+## Performance
+
+RESULTS
+
+## Power
+
+POWER
+
+## Stable input range
+
+STABLE
+
+## Plots
+
+PLOTS
+
+## Open items
+
+OPEN
