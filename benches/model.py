@@ -64,15 +64,16 @@ def transistor_run(folder):
     return printed(done.stdout, TRANSISTOR_FIGURES)
 
 
-def corner_parameters():
-    """The run folder, and the model's parameters from this corner's block runs, written into it."""
+def corner_parameters(report=None):
+    """The run folder, and the model's parameters from this corner's block runs, written into it;
+    report(name, figures, cpu_s) follows each block run."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set") from error
     (folder / "blocks").mkdir(exist_ok=True)
-    parameters = block_parameters(header, netlist, folder / "blocks")
+    parameters = block_parameters(header, netlist, folder / "blocks", report)
     modelsim.write_parameters(folder / "model_params.txt", parameters)
     return folder, modelsim.read_parameters((folder / "model_params.txt").read_text())
 

@@ -3,7 +3,10 @@
 The DC input is swept from -1.1 to +1.1 of full scale. At each level the model converts
 SKIP + COUNT clocks, and the mean of the bits after the first SKIP is its DC transfer, as the test
 logic counts it. A level converts while that mean is within TOLERANCE of the input; the stable range
-is the span around zero in which every level converts. SNDR is measured as the model bench does,
+is the span around zero in which every level converts. The model clips where each integrator stops,
+well past the specification's swing of SWING full scale, so the swing range is printed too: the span
+in which each integrator's sampled peak, plus the kick that its next stage's sampling gives the
+continuous output (review F5, from the clip runs), stays within SWING. SNDR is measured as the model bench does,
 for a tone on bin TONE_BIN at each level of LEVELS_DB.
 """
 
@@ -21,6 +24,8 @@ from ophrel import modelsim  # noqa: E402
 from ophrel.sndr import sndr_db  # noqa: E402
 from ophrel.waves import WaveError  # noqa: E402
 
+SWING = 1.7
+VREF = 0.4
 SKIP = 32
 COUNT = 4096
 TOLERANCE = 0.01
@@ -29,6 +34,12 @@ LEVELS_DB = (-100, -80, -60, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1)
 RECORD = 65536
 DISCARD = 512
 TONE_BIN = 67
+
+
+def largest_kicks(name, figures, _cpu_s, kicks):
+    """Keeps the larger of the two sides' kicks of each clip run, in full scale."""
+    if name.endswith("_clip"):
+        kicks[name] = max(figures["kick_pos_v"], figures["kick_neg_v"]) / VREF
 
 
 def stable_span(levels, errors, tolerance=TOLERANCE):
@@ -52,16 +63,21 @@ def stable_span(levels, errors, tolerance=TOLERANCE):
 
 def main():
     try:
-        folder, parameters = corner_parameters()
-        rows = ["level_fs,mean,error"]
-        errors = []
+        kicks = {}
+        folder, parameters = corner_parameters(
+            lambda name, figures, cpu_s: largest_kicks(name, figures, cpu_s, kicks))
+        rows = ["level_fs,mean,error,u1_peak_fs,u2_peak_fs"]
+        errors, excess = [], []
         for level in LEVELS:
             bits = modelsim.simulate(folder / "model", "dc", parameters, SKIP + COUNT, dc=level)
+            peak1, peak2 = modelsim.peaks(folder / "model", "dc")
             mean = float(np.mean(bits[SKIP:]))
             errors.append(abs(mean - level))
-            rows.append(f"{level:.2f},{mean:.6f},{errors[-1]:.6f}")
+            excess.append(max(peak1 + kicks["int1_clip"], peak2 + kicks["int2_clip"]) - SWING)
+            rows.append(f"{level:.2f},{mean:.6f},{errors[-1]:.6f},{peak1:.4f},{peak2:.4f}")
         (folder / "transfer.csv").write_text("\n".join(rows) + "\n")
         low, high = stable_span(LEVELS, errors)
+        swing_low, swing_high = stable_span(LEVELS, np.maximum(excess, 0.0), tolerance=0.0)
 
         rows = ["level_dbfs,sndr_db"]
         for level_db in LEVELS_DB:
@@ -80,6 +96,10 @@ def main():
         return 1
     print(f"stable_low_fs = {low:.2f}")
     print(f"stable_high_fs = {high:.2f}")
+    print(f"swing_low_fs = {swing_low:.2f}")
+    print(f"swing_high_fs = {swing_high:.2f}")
+    print(f"kick1_fs = {kicks['int1_clip']:.4f}")
+    print(f"kick2_fs = {kicks['int2_clip']:.4f}")
     for name in modelsim.PARAMETERS:
         print(f"{name.lower()} = {parameters[name]:.6g}")
     return 0

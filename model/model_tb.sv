@@ -1,5 +1,5 @@
 // drives the model with a dc level or a tone, one value a clock, and writes dout as sampled on
-// the falling edge of clk, one bit a line
+// the falling edge of clk, one bit a line, and the peaks of |u1| and |u2| in OUT.peaks
 
 `timescale 1ns / 1ps
 
@@ -32,6 +32,8 @@ module model_tb;
     real x;
     integer n;
     integer file;
+    real peak1 = 0.0;
+    real peak2 = 0.0;
 
     ophrel_model #(
         .GAIN1(GAIN1), .GAIN2(GAIN2), .CLIP1(CLIP1), .CLIP2(CLIP2),
@@ -54,7 +56,12 @@ module model_tb;
             #(PERIOD / 2.0) clk = 1'b1;
             #(PERIOD / 2.0) clk = 1'b0;
             #0.001 $fdisplay(file, "%0d", dout);
+            if ($abs(dut.u1) > peak1) peak1 = $abs(dut.u1);
+            if ($abs(dut.u2) > peak2) peak2 = $abs(dut.u2);
         end
+        $fclose(file);
+        file = $fopen({OUT, ".peaks"}, "w");
+        $fdisplay(file, "%.6f %.6f", peak1, peak2);
         $fclose(file);
         $finish;
     end

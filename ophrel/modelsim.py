@@ -75,3 +75,11 @@ def simulate(folder, name, parameters, clocks, dc=0.0, amplitude=0.0, tone_bin=0
     if len(bits) != clocks:
         raise WaveError(f"{name}: {len(bits)} bits of {clocks}")
     return bits
+
+
+def peaks(folder, name):
+    """Peaks of |u1| and |u2|, in units of vref, of the last run called `name`."""
+    words = (Path(folder) / f"{name}.txt.peaks").read_text().split()
+    if len(words) != 2:
+        raise WaveError(f"{name}: no peaks written")
+    return tuple(number(word, f"{name} peaks") for word in words)

@@ -27,6 +27,13 @@ def test_comparator_offset_acts_on_u2(tmp_path):
     assert run(tmp_path, VOS_C=1e-3)[0] == 1
 
 
+def test_peaks_are_the_loops(tmp_path):
+    u1, u2, _ = loop_states(lambda n: -0.5, 256)
+    run(tmp_path, dc=-0.5)
+    assert modelsim.peaks(tmp_path, "run") == pytest.approx((np.abs(u1).max(), np.abs(u2).max()),
+                                                            abs=1e-5)
+
+
 def test_clipping_is_the_clipped_loop(tmp_path):
     # +0.9 FS: the ideal loop's u1 passes 1.2; clipped at 0.6 it is the clipped loop, bit for bit
     u1, _, ideal = loop_states(lambda n: 0.9, 256)

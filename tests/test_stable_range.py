@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from stable_range import stable_span  # noqa: E402
+from stable_range import largest_kicks, stable_span  # noqa: E402
 from ophrel.waves import WaveError  # noqa: E402
 
 LEVELS = np.round(np.arange(-1.0, 1.0001, 0.1), 1)
@@ -43,3 +43,11 @@ def test_bad_sweeps_fail():
         stable_span(LEVELS, np.where(LEVELS == 0.3, np.nan, 0.001))
     with pytest.raises(WaveError, match="zero"):
         stable_span(LEVELS + 0.05, errors_outside(-0.5, 0.5))
+
+
+def test_kicks_take_the_larger_side_in_full_scale():
+    kicks = {}
+    largest_kicks("int1_clip", {"kick_pos_v": 0.04, "kick_neg_v": 0.052}, 1.0, kicks)
+    largest_kicks("int2_clip", {"kick_pos_v": 0.009, "kick_neg_v": 0.002}, 1.0, kicks)
+    largest_kicks("ota1_gain", {"dc_gain_db": 73.5}, 1.0, kicks)
+    assert kicks == pytest.approx({"int1_clip": 0.13, "int2_clip": 0.0225})
