@@ -67,8 +67,8 @@ def spectrum_plot():
     axes.axvline(2e3, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power (dB, tone = 0)")
-    axes.set_title("Model output spectrum, -6 dBFS at 523 Hz, tt (Hann, 65536 clocks)")
-    axes.set_ylim(-180, 5)
+    axes.set_title("Model output, -6 dBFS at 523 Hz, tt, 65536 clocks, Hann", fontsize=10)
+    axes.set_ylim(-150, 5)
     axes.grid(True, which="both", linewidth=0.3)
     save(figure, "spectrum_tt.png", "model with the block parameters of make stable-range at tt")
 
