@@ -3,8 +3,10 @@
 ngspice with the kit's compiled PSP models stops now and then with "timestep too small" at a clock
 edge: an iterate turns every node to nan and each smaller step fails too (design note: modulator
 transient stops with "timestep too small"). The conversion therefore runs in pieces of up to 16
-clocks, each with a 20 ps step forced by breakpoints across the CLK edges. Each piece writes every circuit node's voltage at the first time point past each pause, in
-phase 2 of every clock, 300 ns before CLK rises. The next piece starts from such a state: `.ic`
+clocks, at the default charge tolerance with a step of at most 100 ps held by a pacer across the CLK
+edges and p1's rise, where the comparator's latches flipped numerically in long steps (design
+note: modulator run time). Each piece writes every circuit node's voltage at the first time point
+past each pause, in phase 2 of every clock, 300 ns before CLK rises. The next piece starts from such a state: `.ic`
 holds the nodes for the operating point only, the models' internal nodes settle in it, and the
 transient then runs free, with DC sources and the clock timed to the same edges. After a stop, the
 clock that stopped is run alone with a smaller maximum step, up to three in turn, and then the
@@ -51,20 +53,26 @@ MAX_STEPS = ("50n", "2n", "1n", "0.5n")
 MAX_RUNS = 400
 # a piece runs this far past its last edge, so that its last clock is whole
 PAST = 20e-9
-# chgtol: a latch node holds only 2-3e-15 C. With 1e-15 the comparator's SR latch jumped to its
-# other state in one accepted step just before the strobe in 24 of 30 clocks at ff_hot, with
-# 1e-16 in 9 of 40, with 1e-17 in none of 30 (note: comparator latch flips at the strobe)
-BULK = "chgtol=1e-17"
-# the bulk's step across CLK's edges: on the extracted int1 the latch flipped at the falling CLK
-# edge, p1 still high, in about one ff_hot clock in five, each a tight rerun of a few minutes
-# (note: modulator runs on the extracted int1 ran at half speed)
-BULK_STEP = 20e-12
+# the bulk runs at ngspice's default charge tolerance. A latch node holds only 2-3e-15 C, under it,
+# so a large accepted step could carry the StrongARM or the SR latch to its other state: at
+# 1e-15 it did in 24 of 30 ff_hot clocks, at the strobe (note: comparator latch flips at the
+# strobe), and at 1e-17 at the falling CLK edge on the extracted int1 (note: modulator runs on
+# the extracted int1 ran at half speed). The pacer below holds the step short wherever that was seen
+BULK = "chgtol=1e-14"
+# the bulk's step bound across the CLK edges and p1's rise, under the 0.15-0.22 ns single steps
+# in which the latches flipped; 50 ps cost a fifth more and changed nothing in 32 ff_hot clocks
+PACE = 100e-12
+# pacer sources a window, their phases spread over half a period: with two, the step bound swung
+# with the phase and a step in six was rejected
+PACE_PHASES = 6
 # reruns of a glitched clock: options, maximum step, and the step forced across the CLK edges and
 # the strobe by breakpoints
 TIGHT = (("chgtol=1e-17 reltol=1e-5", "50n", 10e-12), ("chgtol=1e-18 reltol=1e-6", "10n", 5e-12))
 # windows of the forced step: CLK's 2 ns edges, and p1 rising, from before it starts
 EDGE_WINDOW = (-0.2e-9, 2.5e-9)
 STROBE_WINDOW = (-2e-9, 5e-9)
+# p1's window in the first clock, before p1's lag behind CLK is known: the whole non-overlap gap
+FIRST_STROBE = (-0.2e-9, 60e-9)
 # clocks a free run covers: a glitch throws away the rest of its piece, and each piece costs
 # an operating point
 PIECE = 16
@@ -174,11 +182,12 @@ def state_block(nodes, local, path):
 
 
 def deck(netlist, values, name, start, state, pauses, stop, tmax, nodes, options=BULK,
-         breaks=()):
+         breaks=(), pace=""):
     """One run from global time `start`: power-up when `state` is empty, else from `state`.
 
     `pauses` are (edge index, local time) pairs; the run writes its state at each it reached.
-    `breaks` are local times of breakpoints, from a PWL source on a node of its own.
+    `breaks` are local times of breakpoints, from a PWL source on a node of its own; `pace` is the
+    pacer's netlist.
     """
     first = not state
     delay = 0.0 if first else TSTART - start + TCLK * round((start - TSTART + LEAD) / TCLK)
@@ -189,6 +198,8 @@ def deck(netlist, values, name, start, state, pauses, stop, tmax, nodes, options
     sources = (SOURCES_FIRST if first else SOURCES_NEXT).format(delay=delay, **{**values, **inputs})
     if breaks:
         sources += "vbreak break 0 pwl(" + " ".join(f"{when:.12g} 0" for when in breaks) + ")\n"
+    if pace:
+        sources += pace + "\n"
     ic = "\n".join(f".ic v({node})={value:.12g}" for node, value in state.items())
     control = [CONTROL_HEAD.format(options=options), f"tran 2n {stop:.12g} 0 {tmax}",
                "let last = length(time) - 1", f"print time[last] > {name}_end.txt"]
@@ -200,15 +211,14 @@ def deck(netlist, values, name, start, state, pauses, stop, tmax, nodes, options
 def breakpoints(start, stop, p1_lag, step):
     """Local times a `step` apart across each CLK edge and each strobe in global [start, stop].
 
-    `p1_lag` is p1's mid-supply crossing after CLK starts to rise; None leaves the strobes out.
+    `p1_lag` is p1's mid-supply crossing after CLK starts to rise.
     """
     windows = []
     first = math.floor((start - TSTART) / TCLK)
     for index in range(max(first, 0), math.ceil((stop - TSTART) / TCLK) + 1):
         rise = TSTART + index * TCLK
-        windows_here = [(rise, EDGE_WINDOW), (rise + TCLK / 2, EDGE_WINDOW)]
-        if p1_lag is not None:
-            windows_here.append((rise + p1_lag, STROBE_WINDOW))
+        windows_here = [(rise, EDGE_WINDOW), (rise + TCLK / 2, EDGE_WINDOW),
+                        (rise + p1_lag, STROBE_WINDOW)]
         for at, (before, after) in windows_here:
             low, high = max(at + before, start), min(at + after, stop)
             if low < high:
@@ -219,6 +229,44 @@ def breakpoints(start, stop, p1_lag, step):
         count = int(math.floor((high - low) / step + 1e-9))
         times += [low + k * step for k in range(count + 1)]
     return [when - start for when in times if when - start > 0]
+
+
+def pacer(start, stop, p1_lag, bound):
+    """Sources on nodes of their own that hold the step to about `bound` across each CLK edge and
+    each strobe in global [start, stop]; returns (netlist lines, breakpoints in local time).
+
+    Each drives 1 pF with a sine of 0.5/`bound` rad/s, shaped to zero outside the windows: the
+    truncation error of its charge allows a gear step of about 0.47/w however large its amplitude,
+    so the windows get a bounded step without the breakpoints' order cut and 2 ps restarts. Two
+    breakpoints open each window, or a long step could stride into it. `p1_lag` None stands for
+    the first clock, whose p1 window covers the whole gap.
+    """
+    strobe = (p1_lag, STROBE_WINDOW) if p1_lag is not None else (0.0, FIRST_STROBE)
+    windows = [(0.0, EDGE_WINDOW), (TCLK / 2, EDGE_WINDOW), strobe]
+    ramp = 0.1e-9
+    shapes = []
+    for at, (before, after) in windows:
+        ref = TSTART + at - start
+        phase = f"(time-{ref:.12g}-{TCLK:.12g}*floor((time-{ref:.12g})/{TCLK:.12g}+0.5))"
+        rise = f"min(max(({phase}-{before:.6g})/{ramp:.6g},0),1)"
+        fall = f"min(max(({after:.6g}-{phase})/{ramp:.6g},0),1)"
+        shapes.append(f"(0.5-0.5*cos({math.pi:.12g}*{rise}))*(0.5-0.5*cos({math.pi:.12g}*{fall}))")
+    shape = "+".join(shapes)
+    if start < TSTART:
+        shape = f"({shape})*u(time-{TSTART - start - 1e-9:.12g})"
+    lines = []
+    for number in range(PACE_PHASES):
+        shift = math.pi * number / PACE_PHASES
+        lines.append(f"bpace{number} pace{number} 0 v=sin({0.5 / bound:.6g}*time+{shift:.6f})*({shape})")
+        lines.append(f"cpace{number} pace{number} 0 1p")
+    times = []
+    for index in range(max(math.floor((start - TSTART) / TCLK), 0),
+                       math.ceil((stop - TSTART) / TCLK) + 1):
+        for at, (before, _) in windows:
+            when = TSTART + index * TCLK + at + before - start
+            if 0 < when and when + 20e-12 < stop - start:
+                times += [when, when + 20e-12]
+    return "\n".join(lines), sorted(times)
 
 
 def levels(args, vdd):
@@ -400,13 +448,18 @@ def simulate(args, env, log=None):
             last_edge = glitched
         else:
             options, tmax, step = BULK, MAX_STEPS[tries], None
-            last_edge = min(joint.edge + (PIECE if tries == 0 else 1), args.nclk)
+            # the first free run stops after one clock, which gives p1's lag to the pacer
+            clocks = PIECE if tries == 0 and lag is not None else 1
+            last_edge = min(joint.edge + clocks, args.nclk)
         start = joint.start
         pauses = [(index, lead_time(index) - start) for index in range(joint.edge + 1, last_edge + 1)]
         stop = end if last_edge == args.nclk else TSTART + last_edge * TCLK + PAST
-        breaks = breakpoints(start, stop, lag, step) if step else breakpoints(start, stop, None, BULK_STEP)
+        if step:
+            pace, breaks = "", breakpoints(start, stop, lag, step)
+        else:
+            pace, breaks = pacer(start, stop, lag, PACE)
         run_ngspice(folder, name, deck(netlist, values, name, start, joint.state, pauses,
-                                       stop - start, tmax, nodes, options, breaks))
+                                       stop - start, tmax, nodes, options, breaks, pace))
         reruns += bool(glitched)
 
         # the clocks this run holds whole, up to its last state on time

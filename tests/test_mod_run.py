@@ -210,8 +210,8 @@ def test_a_stop_is_retried_for_one_clock_with_a_smaller_step(tmp_path, monkeypat
     fake = FakeSpice(6, fails_at=mod_run.lead_time(3) + 500e-9, passes_with=("2n",))
     monkeypatch.setattr(mod_run, "run_ngspice", fake)
     runs, reruns, kept = mod_run.simulate(arguments(6), environment(tmp_path), log=lambda _: 0)
-    assert [run[1:] for run in fake.runs[1:]] == [bulk(), bulk(), bulk("2n"), bulk()]
-    assert (runs, reruns, kept) == (4, 0, [])
+    assert [run[1:] for run in fake.runs[1:]] == [bulk(), bulk(), bulk(), bulk("2n"), bulk()]
+    assert (runs, reruns, kept) == (5, 0, [])
     results = cleanrun.check(read_table(tmp_path / "mod.txt"), 1.2, lambda n: X, 1, 6)
     assert cleanrun.summary(results) == (0, 0)
 
@@ -221,7 +221,7 @@ def test_no_progress_with_every_step_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(mod_run, "run_ngspice", fake)
     with pytest.raises(mod_run.RunError, match="no progress past edge 3"):
         mod_run.simulate(arguments(6), environment(tmp_path), log=lambda _: 0)
-    assert [run[1] for run in fake.runs[2:]] == ["50n", "2n", "1n", "0.5n"]
+    assert [run[1] for run in fake.runs[3:]] == ["50n", "2n", "1n", "0.5n"]
 
 
 def test_a_numerical_glitch_is_rerun_tightly_and_the_run_goes_on_from_the_rerun(tmp_path,
@@ -229,10 +229,10 @@ def test_a_numerical_glitch_is_rerun_tightly_and_the_run_goes_on_from_the_rerun(
     fake = FakeSpice(12, glitches={5: (mod_run.BULK,)})
     monkeypatch.setattr(mod_run, "run_ngspice", fake)
     runs, reruns, kept = mod_run.simulate(arguments(12), environment(tmp_path), log=lambda _: 0)
-    assert [run[1:] for run in fake.runs[1:]] == [bulk(), tight(0), bulk()]
-    assert (runs, reruns, kept) == (3, 1, [])
-    rerun = (tmp_path / "run001.sp").read_text()
-    assert "run001_edge005.txt" in rerun and "run001_edge006.txt" not in rerun
+    assert [run[1:] for run in fake.runs[1:]] == [bulk(), bulk(), tight(0), bulk()]
+    assert (runs, reruns, kept) == (4, 1, [])
+    rerun = (tmp_path / "run002.sp").read_text()
+    assert "run002_edge005.txt" in rerun and "run002_edge006.txt" not in rerun
     # it starts from the state saved before clock 5, 300 ns before edge 4
     start = float(re.search(r"^\.ic v\(a\)=(\S+)", rerun, re.MULTILINE).group(1))
     assert start == pytest.approx(mod_run.lead_time(4) + 1e-9)
@@ -245,7 +245,7 @@ def test_a_glitch_under_both_tight_settings_is_kept_and_counted(tmp_path, monkey
     fake = FakeSpice(12, glitches={5: every})
     monkeypatch.setattr(mod_run, "run_ngspice", fake)
     runs, reruns, kept = mod_run.simulate(arguments(12), environment(tmp_path), log=lambda _: 0)
-    assert [run[1:] for run in fake.runs[1:]] == [bulk(), tight(0), tight(1), bulk()]
+    assert [run[1:] for run in fake.runs[1:]] == [bulk(), bulk(), tight(0), tight(1), bulk()]
     assert (reruns, kept) == (2, [5])
     lines = mod_run.figures(arguments(12), tmp_path, 1.2)
     assert "glitches = 1" in lines
@@ -256,9 +256,10 @@ def test_the_earliest_glitch_is_rerun_first(tmp_path, monkeypatch, clocks):
     fake = FakeSpice(12, glitches={clock: (mod_run.BULK,) for clock in clocks})
     monkeypatch.setattr(mod_run, "run_ngspice", fake)
     runs, reruns, kept = mod_run.simulate(arguments(12), environment(tmp_path), log=lambda _: 0)
-    assert [run[1:] for run in fake.runs[1:]] == [bulk(), tight(0), bulk(), tight(0), bulk()]
-    assert "run001_edge005.txt" in (tmp_path / "run001.sp").read_text()
-    assert "run003_edge009.txt" in (tmp_path / "run003.sp").read_text()
+    assert [run[1:] for run in fake.runs[1:]] == [bulk(), bulk(), tight(0), bulk(), tight(0),
+                                                  bulk()]
+    assert "run002_edge005.txt" in (tmp_path / "run002.sp").read_text()
+    assert "run004_edge009.txt" in (tmp_path / "run004.sp").read_text()
     assert reruns == 2
 
 
@@ -274,15 +275,37 @@ def test_breakpoints_cover_the_edges_and_the_strobe_only():
     assert not np.any((times > edge + 30e-9) & (times < edge + 900e-9))
 
 
-def test_bulk_breakpoints_cover_the_clk_edges_and_not_the_strobe():
+def shape(pace, local):
+    """The first pacer source's envelope at local time `local`, evaluated as ngspice would."""
+    expression = re.search(r"^bpace0 pace0 0 v=sin\(\S+?\*time\+\S+?\)\*(.*)$", pace, re.MULTILINE)
+    names = {"time": local, "min": min, "max": max, "cos": math.cos, "floor": math.floor,
+             "u": lambda value: float(value > 0)}
+    return eval(expression.group(1), {"__builtins__": {}}, names)
+
+
+def test_the_pacer_covers_the_clk_edges_and_the_strobe_only():
     start = mod_run.lead_time(4)
-    times = np.array(mod_run.breakpoints(start, mod_run.lead_time(5) + 320e-9, None, 20e-12))
+    pace, times = mod_run.pacer(start, mod_run.lead_time(5) + 320e-9, 18e-9, 50e-12)
+    assert pace.count("bpace") == mod_run.PACE_PHASES and "w=" not in pace
     edge = mod_run.TSTART + 4 * mod_run.TCLK - start
-    for low, high in ((edge - 0.2e-9, edge + 2.5e-9),
-                      (edge + mod_run.TCLK / 2 - 0.2e-9, edge + mod_run.TCLK / 2 + 2.5e-9)):
-        inside = times[(times >= low - 1e-15) & (times <= high + 1e-15)]
-        assert len(inside) == pytest.approx((high - low) / 20e-12 + 1, abs=1)
-    assert not np.any((times > edge + 3e-9) & (times < edge + 900e-9))
+    windows = ((edge - 0.2e-9, edge + 2.5e-9), (edge + 16e-9, edge + 23e-9),
+               (edge + mod_run.TCLK / 2 - 0.2e-9, edge + mod_run.TCLK / 2 + 2.5e-9))
+    for low, high in windows:
+        assert shape(pace, low + 0.2e-9) == pytest.approx(1)
+        assert shape(pace, high - 0.2e-9) == pytest.approx(1)
+        assert shape(pace, low - 0.05e-9) == 0 and shape(pace, high + 0.05e-9) == 0
+        assert min(abs(np.array(times) - low)) < 1e-15
+        assert min(abs(np.array(times) - low - 20e-12)) < 1e-15
+    assert shape(pace, edge + 100e-9) == 0 and shape(pace, edge - 300e-9) == 0
+    # and the next rising edge's window and p1's, which open before the run ends
+    assert len(times) == 2 * (len(windows) + 2)
+
+
+def test_the_first_clock_paces_the_whole_gap_and_not_the_power_up():
+    pace, times = mod_run.pacer(0.0, mod_run.TSTART + mod_run.TCLK + 20e-9, None, 50e-12)
+    assert shape(pace, mod_run.TSTART + 40e-9) == pytest.approx(1)
+    assert shape(pace, mod_run.TSTART - 50e-9) == 0
+    assert min(times) == pytest.approx(mod_run.TSTART - 0.2e-9)
 
 
 def test_an_overload_steps_its_input_in_phase_2_of_its_last_clock():
