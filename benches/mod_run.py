@@ -48,8 +48,10 @@ TSTART = 10e-6
 LEAD = 300e-9
 # a pause lands on the first time point past its time, within one maximum step
 LATE = 60e-9
-# the first maximum step for free runs; the smaller ones retry a single clock
-MAX_STEPS = ("50n", "2n", "1n", "0.5n")
+# the first maximum step for free runs; the smaller ones retry a single clock. With 50 ns at the
+# default charge tolerance the SR latch flipped in phase 2 at ss_cold, in a 0.5 ns step right
+# after a 34 ns one (clocks 59 and 103); 20 ns kept both for 3% more iterations
+MAX_STEPS = ("20n", "2n", "1n", "0.5n")
 MAX_RUNS = 400
 # a piece runs this far past its last edge, so that its last clock is whole
 PAST = 20e-9

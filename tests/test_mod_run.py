@@ -197,7 +197,7 @@ def arguments(nclk):
     return args
 
 
-def bulk(tmax="50n"):
+def bulk(tmax=mod_run.MAX_STEPS[0]):
     return (tmax, mod_run.BULK, True)
 
 
@@ -221,7 +221,7 @@ def test_no_progress_with_every_step_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(mod_run, "run_ngspice", fake)
     with pytest.raises(mod_run.RunError, match="no progress past edge 3"):
         mod_run.simulate(arguments(6), environment(tmp_path), log=lambda _: 0)
-    assert [run[1] for run in fake.runs[3:]] == ["50n", "2n", "1n", "0.5n"]
+    assert [run[1] for run in fake.runs[3:]] == list(mod_run.MAX_STEPS)
 
 
 def test_a_numerical_glitch_is_rerun_tightly_and_the_run_goes_on_from_the_rerun(tmp_path,
