@@ -4,14 +4,14 @@ ngspice with the kit's compiled PSP models stops now and then with "timestep too
 edge: an iterate turns every node to nan and each smaller step fails too (design note: modulator
 transient stops with "timestep too small"). The conversion therefore runs in pieces of up to 16
 clocks, at the default charge tolerance with a step of at most 100 ps held by a pacer across the CLK
-edges and p1's rise, where the comparator's latches flipped numerically in long steps (design
-note: modulator run time). Each piece writes every circuit node's voltage at the first time point
-past each pause, in phase 2 of every clock, 300 ns before CLK rises. The next piece starts from such a state: `.ic`
-holds the nodes for the operating point only, the models' internal nodes settle in it, and the
-transient then runs free, with DC sources and the clock timed to the same edges. After a stop, the
-clock that stopped is run alone with a smaller maximum step, up to three in turn, and then the
-bench fails. ngspice's own pause (`stop when` and `resume`) is not used: on resuming, the
-comparator's output latch flipped in phase 2.
+edges and the rises of p1 and p2, where the comparator's latches flipped numerically in long steps
+(design note: modulator run time). Each piece writes every circuit node's voltage at the first time
+point past each pause, in phase 2 of every clock, 300 ns before CLK rises. The next piece starts
+from such a state: `.ic` holds the nodes for the operating point only, the models' internal nodes
+settle in it, and the transient then runs free, with DC sources and the clock timed to the same
+edges. After a stop, the clock that stopped is run alone with a smaller maximum step, up to three in
+turn, and then the bench fails. ngspice's own pause (`stop when` and `resume`) is not used: on
+resuming, the comparator's output latch flipped in phase 2.
 
 Every piece is checked clock by clock (ophrel/cleanrun.py; architecture: a clean run). A piece
 with a glitch is kept only up to the state saved before the glitched clock, and that clock is run
@@ -61,8 +61,9 @@ PAST = 20e-9
 # strobe), and at 1e-17 at the falling CLK edge on the extracted int1 (note: modulator runs on
 # the extracted int1 ran at half speed). The pacer below holds the step short wherever that was seen
 BULK = "chgtol=1e-14"
-# the bulk's step bound across the CLK edges and p1's rise, under the 0.15-0.22 ns single steps
-# in which the latches flipped; 50 ps cost a fifth more and changed nothing in 32 ff_hot clocks
+# the bulk's step bound across the CLK edges and the rises of p1 and p2, under the 0.15-0.6 ns
+# single steps in which the latches flipped; 50 ps cost a fifth more and changed nothing in 32
+# ff_hot clocks
 PACE = 100e-12
 # pacer sources a window, their phases spread over half a period: with two, the step bound swung
 # with the phase and a step in six was rejected
@@ -234,17 +235,19 @@ def breakpoints(start, stop, p1_lag, step):
 
 
 def pacer(start, stop, p1_lag, bound):
-    """Sources on nodes of their own that hold the step to about `bound` across each CLK edge and
-    each strobe in global [start, stop]; returns (netlist lines, breakpoints in local time).
+    """Sources on nodes of their own that hold the step to about `bound` across each CLK edge, each
+    strobe and each rise of p2 in global [start, stop]; returns (netlist lines, breakpoints in
+    local time). p2 rises as far after CLK falls as p1 after CLK rises: the clock generator is
+    symmetric.
 
     Each drives 1 pF with a sine of 0.5/`bound` rad/s, shaped to zero outside the windows: the
     truncation error of its charge allows a gear step of about 0.47/w however large its amplitude,
     so the windows get a bounded step without the breakpoints' order cut and 2 ps restarts. Two
     breakpoints open each window, or a long step could stride into it. `p1_lag` None stands for
-    the first clock, whose p1 window covers the whole gap.
+    the first clock, whose p1 and p2 windows cover the whole gap.
     """
-    strobe = (p1_lag, STROBE_WINDOW) if p1_lag is not None else (0.0, FIRST_STROBE)
-    windows = [(0.0, EDGE_WINDOW), (TCLK / 2, EDGE_WINDOW), strobe]
+    lag, window = (p1_lag, STROBE_WINDOW) if p1_lag is not None else (0.0, FIRST_STROBE)
+    windows = [(0.0, EDGE_WINDOW), (TCLK / 2, EDGE_WINDOW), (lag, window), (TCLK / 2 + lag, window)]
     ramp = 0.1e-9
     shapes = []
     for at, (before, after) in windows:

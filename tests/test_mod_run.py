@@ -283,13 +283,14 @@ def shape(pace, local):
     return eval(expression.group(1), {"__builtins__": {}}, names)
 
 
-def test_the_pacer_covers_the_clk_edges_and_the_strobe_only():
+def test_the_pacer_covers_the_clk_edges_and_the_rises_of_p1_and_p2_only():
     start = mod_run.lead_time(4)
     pace, times = mod_run.pacer(start, mod_run.lead_time(5) + 320e-9, 18e-9, 50e-12)
     assert pace.count("bpace") == mod_run.PACE_PHASES and "w=" not in pace
     edge = mod_run.TSTART + 4 * mod_run.TCLK - start
+    half = edge + mod_run.TCLK / 2
     windows = ((edge - 0.2e-9, edge + 2.5e-9), (edge + 16e-9, edge + 23e-9),
-               (edge + mod_run.TCLK / 2 - 0.2e-9, edge + mod_run.TCLK / 2 + 2.5e-9))
+               (half - 0.2e-9, half + 2.5e-9), (half + 16e-9, half + 23e-9))
     for low, high in windows:
         assert shape(pace, low + 0.2e-9) == pytest.approx(1)
         assert shape(pace, high - 0.2e-9) == pytest.approx(1)
@@ -297,6 +298,7 @@ def test_the_pacer_covers_the_clk_edges_and_the_strobe_only():
         assert min(abs(np.array(times) - low)) < 1e-15
         assert min(abs(np.array(times) - low - 20e-12)) < 1e-15
     assert shape(pace, edge + 100e-9) == 0 and shape(pace, edge - 300e-9) == 0
+    assert shape(pace, half + 100e-9) == 0
     # and the next rising edge's window and p1's, which open before the run ends
     assert len(times) == 2 * (len(windows) + 2)
 
@@ -304,6 +306,7 @@ def test_the_pacer_covers_the_clk_edges_and_the_strobe_only():
 def test_the_first_clock_paces_the_whole_gap_and_not_the_power_up():
     pace, times = mod_run.pacer(0.0, mod_run.TSTART + mod_run.TCLK + 20e-9, None, 50e-12)
     assert shape(pace, mod_run.TSTART + 40e-9) == pytest.approx(1)
+    assert shape(pace, mod_run.TSTART + mod_run.TCLK / 2 + 40e-9) == pytest.approx(1)
     assert shape(pace, mod_run.TSTART - 50e-9) == 0
     assert min(times) == pytest.approx(mod_run.TSTART - 0.2e-9)
 
