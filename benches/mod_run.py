@@ -59,14 +59,13 @@ PAST = 20e-9
 # so a large accepted step could carry the StrongARM or the SR latch to its other state: at
 # 1e-15 it did in 24 of 30 ff_hot clocks, at the strobe (note: comparator latch flips at the
 # strobe), and at 1e-17 at the falling CLK edge on the extracted int1 (note: modulator runs on
-# the extracted int1 ran at half speed). The pacer below holds the step short wherever that was seen
+# the extracted int1 ran at half speed). The pacer below holds the step short where it was seen
 BULK = "chgtol=1e-14"
 # the bulk's step bound across the CLK edges and the rises of p1 and p2, under the 0.15-0.6 ns
-# single steps in which the latches flipped; 50 ps cost a fifth more and changed nothing in 32
-# ff_hot clocks
+# single steps in which the latches flipped; 50 ps took 15% more iterations
 PACE = 100e-12
 # pacer sources a window, their phases spread over half a period: with two, the step bound swung
-# with the phase and a step in six was rejected
+# with the phase and one step in four was rejected
 PACE_PHASES = 6
 # reruns of a glitched clock: options, maximum step, and the step forced across the CLK edges and
 # the strobe by breakpoints
