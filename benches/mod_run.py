@@ -261,7 +261,8 @@ def pacer(start, stop, p1_lag, bound):
     lines = []
     for number in range(PACE_PHASES):
         shift = math.pi * number / PACE_PHASES
-        lines.append(f"bpace{number} pace{number} 0 v=sin({0.5 / bound:.6g}*time+{shift:.6f})*({shape})")
+        wave = f"sin({0.5 / bound:.6g}*time+{shift:.6f})"
+        lines.append(f"bpace{number} pace{number} 0 v={wave}*({shape})")
         lines.append(f"cpace{number} pace{number} 0 1p")
     times = []
     for index in range(max(math.floor((start - TSTART) / TCLK), 0),
