@@ -64,7 +64,8 @@ stable-range:
 	    "on $$(date -u +%F) at commit $$(git rev-parse --short HEAD); do not edit by hand."; \
 	  echo "The model with each corner's block parameters, dc input swept from -1.1 to +1.1 full scale" \
 	    "in steps of 0.01; a level converts while the mean of 4096 bits after 32 is within 0.01 of it."; echo; \
-	  cat $(STABLE_DIR)/spec/table.md; } > doc/runs/stable_range.md; exit $$status
+	  cat $(STABLE_DIR)/spec/table.md; echo; echo "Each corner's figures:"; echo; \
+	  sed -n 's/^stable_range \([a-z_]*\): /- \1: /p' build/stable_range.txt; } > doc/runs/stable_range.md; exit $$status
 
 # the datasheet's plots (doc/plots/): settling and start-up from their benches at tt, the model's
 # curves from the record of make stable-range

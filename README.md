@@ -15,7 +15,10 @@ by a klayout.db script with the kit's PCells (`layout/int1.py`), is clean in DRC
 bench that holds int1, the whole modulator included, simulates its extracted netlist. The test
 logic (SystemVerilog) counts the ones of the bitstream over a window and shifts the count out to
 the tester; it has a self-checking bench around the modulator model and goes through the kit's
-OpenROAD flow. The model and the datasheet are not built yet.
+OpenROAD flow. A real-number SystemVerilog model of the loop (`model/ophrel_model.sv`) takes its
+OTA gains, clip levels, comparator offset and input noise from block simulations at each corner,
+gives the SNDR in numpy (`ophrel/sndr.py`), and is held against its own transistor run. The
+datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -53,6 +56,7 @@ scm, st), so the signal path keeps a single switch.
 | sdm | blocks/sdm.sp | the modulator |
 | int1 layout | layout/int1.py | the drawn first integrator, written to build/gds/int1.gds |
 | test logic | logic/ophrel_test.sv | counts the ones of dout over 4096 clocks, shifts the count out on sclk |
+| model | model/ophrel_model.sv | the loop in real numbers, one update a clock, with each corner's block parameters |
 
 ![int1 layout](doc/int1_layout.png)
 
@@ -167,6 +171,8 @@ tests use, calls `make test` and prints its wall and CPU time. Other targets:
 | make crossings | each block's short benches at the crossings of the supply, temperature, process and passive ranges, recorded in doc/runs/crossings.md |
 | make mismatch | the offset row's 40 samples at the three corners and the comparator's offset over 40 samples, recorded in doc/runs/mismatch.md |
 | make overload | the whole modulator at ss_cold, 1.2 FS for 64 clocks then 1/11 FS, recorded in doc/runs/overload.md |
+| make stable-range | the model's DC input swept to +-1.1 FS and its SNDR against input level at tt, ss_cold and ff_hot, each from its own block runs, recorded in doc/runs/stable_range.md |
+| make plots | the datasheet's plots in doc/plots/, from the settle and bias_start benches at tt and the record of make stable-range |
 | make model-blocks | the model's block parameters (OTA gains in their integrators, clip levels, comparator offset, noise) at tt, ss_cold and ff_hot, recorded in doc/runs/model_blocks.md |
 | make test-mode-tt | the two test-mode runs at tt, which CI runs at ss_cold and ff_hot only, recorded in doc/runs/test_mode_tt.md |
 | make ron, make range | switch on-resistance and OTA1 input range, recorded in doc/runs/ |
@@ -182,6 +188,7 @@ OPEN means that everything that fails is listed in `signoff/pending`, with its b
 
 | document | contents |
 |---|---|
+| doc/datasheet.md | pins, operating conditions, timing, the test-mode reading sequence, every row at every corner, the stable input range and the main curves |
 | doc/design_review.rst | every finding of the design reviews: failing case, severity, fix, the test or run that answers it, and its result |
 | doc/test-logic.md | the test logic's ports, counting, reading sequence, benches and flow |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
