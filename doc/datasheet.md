@@ -103,11 +103,58 @@ POWER
 
 ## Stable input range
 
-STABLE
+The stable input range is +-0.68 of full scale (+-0.27 V differential), the range in which both
+integrators stay within the specification's swing of 1.7 times full scale at every corner. It
+comes from the model's DC sweep (make stable-range, the record of stable input range on the model
+in doc/runs/) and the transistor overload case (make overload):
+
+| corner | DC transfer within 0.01 | swing within 1.7 FS, kick included |
+|---|---|---|
+| tt | -1.00 to +1.00 FS | -0.68 to +0.71 FS |
+| ss_cold | -1.00 to +1.00 FS | -0.79 to +0.73 FS |
+| ff_hot | -1.00 to +1.00 FS | -0.78 to +0.72 FS |
+
+The model converts DC levels up to full scale within 0.01, because both integrators only stop at
+2.5 to 3.0 times full scale (their clip levels from the block runs). Beyond about 0.7 FS, however,
+the first integrator's output, with the 0.10 to 0.13 FS kick that the second integrator's sampling
+gives it at the start of phase 1, passes 1.7 FS, where the OTAs leave the region in which their
+gain was measured. The datasheet range therefore stops there.
+
+An input beyond the range does not lock the loop. On transistors at ss_cold, 1.2 FS for 64 clocks
+followed by 1/11 FS gives a clean 1/11 FS conversion again 20 clocks after the overload ends
+(the overload record; schematic int1, before the DAC and OTA2 changes of the corner work).
 
 ## Plots
 
-PLOTS
+Each plot is written by `doc/plots.py` (make plots), from the run named under it.
+
+![model spectrum](plots/spectrum_tt.png)
+
+The model's output spectrum for a -6 dBFS tone at 523 Hz at tt, with the block parameters of make
+stable-range: second-order shaping at 40 dB a decade above the signal band.
+
+![SNDR against level](plots/sndr_levels.png)
+
+SNDR against input level on the model at the three corners (make stable-range). The peak is near
+-4 dBFS; the slope below it is set by the input noise estimate.
+
+![DC transfer error](plots/transfer.png)
+
+DC transfer error of the model, the mean of 4096 bits after 32 against the input (make
+stable-range).
+
+![first integrator settling](plots/settle_tt.png)
+
+The first integrator's output for a full-scale step in phase 2, on the extracted int1 at tt
+(settle bench), and its error against the final value; the settle row reads the 0.1% crossing.
+
+![bias start-up](plots/bias_start_tt.png)
+
+The bias block's reference current after a 1 us supply ramp at tt (bias_start bench).
+
+![int1 layout](int1_layout.png)
+
+The drawn first integrator, 480.9 x 322.6 um (`layout/int1_png.py`).
 
 ## Open items
 
