@@ -71,7 +71,7 @@ the schematic unless it says extracted.
      - mod_test on transistors (tsel = 0, then a 1/11 FS tester level through 1 kohm); the logic
        takes tsel and restarts its window.
      - test_offset_mode and test_level_mode rows; the logic bench
-     - met: test_offset_mode 0 and test_level_mode at most 2.0e-4 at ss_cold and ff_hot, no glitch; tt not recorded yet (pending); logic bench: a tsel change alone, after done and in the middle of a window, restarts the window (done falls on the third falling edge, counts 2234 as the bench's own), failures 0
+     - met: test_offset_mode 0 and test_level_mode at most 2.0e-4 at ss_cold and ff_hot, no glitch; tt recorded by make test-mode-tt (0 and 3.6e-4, no glitch); logic bench: a tsel change alone, after done and in the middle of a window, restarts the window (done falls on the third falling edge, counts 2234 as the bench's own), failures 0
    * - R8
      - The count crossed from CLK to sclk unsynchronised.
      - high
@@ -83,7 +83,7 @@ the schematic unless it says extracted.
      - medium
      - Model DC sweep to +-1.1 FS; a transistor overload case at ss_cold.
      - make overload (transistors, recorded); make stable-range (model)
-     - transistor half recorded (make overload, ss_cold, schematic int1): back to a clean 1/11 FS conversion 20 clocks after the overload, 80 clipped clocks, no glitch; the model sweep is not built yet
+     - transistor half recorded (make overload, ss_cold, schematic int1): back to a clean 1/11 FS conversion 20 clocks after the overload, 80 clipped clocks, no glitch; model half recorded (make stable-range, extracted int1's block parameters): the DC transfer stays within 0.01 from -1.0 to +1.0 FS at every corner, and both integrators stay within 1.7 FS, kick included, from -0.68 to +0.71 FS (tt, the narrowest); the datasheet states +-0.68 FS
    * - R10
      - Switch on-resistance was checked at vcm + 0.2 V, but a transmission gate is weakest at
        mid-rail.
@@ -158,7 +158,9 @@ the schematic unless it says extracted.
      - make overload (continuous peaks printed); make model-blocks (clip levels)
      - make overload prints the continuous peaks: u1 1.12 V and u2 1.08 V (2.8 and 2.7 FS) while overloaded at ss_cold;
        make model-blocks (the model's block runs): the model clips int1 at its stop less the kick, 2.55 FS at
-       ss_cold (1.06 V less 41 mV), 2.76 at tt, 2.83 at ff_hot; int2 at 2.61-2.96 FS
+       ss_cold (1.06 V less 41 mV), 2.76 at tt, 2.83 at ff_hot; int2 at 2.61-2.96 FS; make stable-range
+       holds each integrator's sampled peak plus its kick (0.10 to 0.13 FS on u1) within 1.7 FS, which
+       sets the stable input range at +-0.68 FS
    * - L1
      - With int1's layout key, the noise bench looked for capacitors between nets named exactly
        tp/bp and tn/bn, which the flat extracted netlist names xnet_tp and xnet_bp, so the noise
