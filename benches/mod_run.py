@@ -4,14 +4,14 @@ ngspice with the kit's compiled PSP models stops now and then with "timestep too
 edge: an iterate turns every node to nan and each smaller step fails too (design note: modulator
 transient stops with "timestep too small"). The conversion therefore runs in pieces of up to 16
 clocks, at the default charge tolerance with a step of at most 100 ps held by a pacer across the CLK
-edges and the rises of p1 and p2, where the comparator's latches flipped numerically in long steps
-(design note: modulator run time). Each piece writes every circuit node's voltage at the first time
-point past each pause, in phase 2 of every clock, 300 ns before CLK rises. The next piece starts
-from such a state: `.ic` holds the nodes for the operating point only, the models' internal nodes
-settle in it, and the transient then runs free, with DC sources and the clock timed to the same
-edges. After a stop, the clock that stopped is run alone with a smaller maximum step, up to three in
-turn, and then the bench fails. ngspice's own pause (`stop when` and `resume`) is not used: on
-resuming, the comparator's output latch flipped in phase 2.
+edges and p1's rise and of 200 ps across p2's rise, where the comparator's latches flipped
+numerically in long steps (design note: modulator run time). Each piece writes every circuit node's
+voltage at the first time point past each pause, in phase 2 of every clock, 300 ns before CLK rises.
+The next piece starts from such a state: `.ic` holds the nodes for the operating point only, the
+models' internal nodes settle in it, and the transient then runs free, with DC sources and the clock
+timed to the same edges. After a stop, the clock that stopped is run alone with a smaller maximum
+step, up to three in turn, and then the bench fails. ngspice's own pause (`stop when` and `resume`)
+is not used: on resuming, the comparator's output latch flipped in phase 2.
 
 Every piece is checked clock by clock (ophrel/cleanrun.py; architecture: a clean run). A piece
 with a glitch is kept only up to the state saved before the glitched clock, and that clock is run
@@ -75,6 +75,11 @@ EDGE_WINDOW = (-0.2e-9, 2.5e-9)
 STROBE_WINDOW = (-2e-9, 5e-9)
 # p1's window in the first clock, before p1's lag behind CLK is known: the whole non-overlap gap
 FIRST_STROBE = (-0.2e-9, 60e-9)
+# windows of the pacer: anchor, start and end from it, step bound in units of PACE. The latches
+# flipped in long steps across the CLK edges, 1.07-0.85 ns before p1 crosses mid supply and
+# 2.4-3.0 ns after p2 does (0.63 ns); the StrongARM decides 0.13 ns after p1 crosses
+PACE_WINDOWS = (("rise", -0.2e-9, 2.5e-9, 1), ("fall", -0.2e-9, 2.5e-9, 1),
+                ("p1", -1.5e-9, 2e-9, 1), ("p2", -1e-9, 4e-9, 2))
 # clocks a free run covers: a glitch throws away the rest of its piece, and each piece costs
 # an operating point
 PIECE = 16
@@ -239,35 +244,42 @@ def pacer(start, stop, p1_lag, bound):
     local time). p2 rises as far after CLK falls as p1 after CLK rises: the clock generator is
     symmetric.
 
-    Each drives 1 pF with a sine of 0.5/`bound` rad/s, shaped to zero outside the windows: the
-    truncation error of its charge allows a gear step of about 0.47/w however large its amplitude,
-    so the windows get a bounded step without the breakpoints' order cut and 2 ps restarts. Two
-    breakpoints open each window, or a long step could stride into it. `p1_lag` None stands for
-    the first clock, whose p1 and p2 windows cover the whole gap.
+    Each drives 1 pF with a sum of sines, each of 0.5/(`bound` times its window's scale) rad/s
+    and shaped to zero outside its window: the truncation error of its charge allows a gear step
+    of about 0.47/w however large its amplitude, so the windows get a bounded step without the
+    breakpoints' order cut and 2 ps restarts. Two breakpoints open each window, or a long step
+    could stride into it. `p1_lag` None stands for the first clock, whose p1 and p2 windows cover
+    the whole gap.
     """
-    lag, window = (p1_lag, STROBE_WINDOW) if p1_lag is not None else (0.0, FIRST_STROBE)
-    windows = [(0.0, EDGE_WINDOW), (TCLK / 2, EDGE_WINDOW), (lag, window), (TCLK / 2 + lag, window)]
+    lag = p1_lag if p1_lag is not None else 0.0
+    windows = []
+    for anchor, before, after, scale in PACE_WINDOWS:
+        at = {"rise": 0.0, "fall": TCLK / 2, "p1": lag, "p2": TCLK / 2 + lag}[anchor]
+        if p1_lag is None and anchor in ("p1", "p2"):
+            before, after = FIRST_STROBE
+        windows.append((at, before, after, bound * scale))
     ramp = 0.1e-9
-    shapes = []
-    for at, (before, after) in windows:
+    waves = [[] for _ in range(PACE_PHASES)]
+    for at, before, after, step in windows:
         ref = TSTART + at - start
         phase = f"(time-{ref:.12g}-{TCLK:.12g}*floor((time-{ref:.12g})/{TCLK:.12g}+0.5))"
         rise = f"min(max(({phase}-{before:.6g})/{ramp:.6g},0),1)"
         fall = f"min(max(({after:.6g}-{phase})/{ramp:.6g},0),1)"
-        shapes.append(f"(0.5-0.5*cos({math.pi:.12g}*{rise}))*(0.5-0.5*cos({math.pi:.12g}*{fall}))")
-    shape = "+".join(shapes)
-    if start < TSTART:
-        shape = f"({shape})*u(time-{TSTART - start - 1e-9:.12g})"
+        shape = f"(0.5-0.5*cos({math.pi:.12g}*{rise}))*(0.5-0.5*cos({math.pi:.12g}*{fall}))"
+        for number in range(PACE_PHASES):
+            shift = math.pi * number / PACE_PHASES
+            waves[number].append(f"sin({0.5 / step:.6g}*time+{shift:.6f})*{shape}")
     lines = []
-    for number in range(PACE_PHASES):
-        shift = math.pi * number / PACE_PHASES
-        wave = f"sin({0.5 / bound:.6g}*time+{shift:.6f})"
-        lines.append(f"bpace{number} pace{number} 0 v={wave}*({shape})")
+    for number, parts in enumerate(waves):
+        wave = "+".join(parts)
+        if start < TSTART:
+            wave = f"({wave})*u(time-{TSTART - start - 1e-9:.12g})"
+        lines.append(f"bpace{number} pace{number} 0 v={wave}")
         lines.append(f"cpace{number} pace{number} 0 1p")
     times = []
     for index in range(max(math.floor((start - TSTART) / TCLK), 0),
                        math.ceil((stop - TSTART) / TCLK) + 1):
-        for at, (before, _) in windows:
+        for at, before, _, _ in windows:
             when = TSTART + index * TCLK + at + before - start
             if 0 < when and when + 20e-12 < stop - start:
                 times += [when, when + 20e-12]

@@ -96,7 +96,7 @@ the schematic unless it says extracted.
      - medium
      - Each run within 8 core-minutes, measured at ss_cold.
      - the measured time of one modulator run, in the README
-     - not met: mod_dc on the extracted int1 takes 13.6 CPU-minutes at ss_cold (13.8 at tt, 13.7 at ff_hot), from 42-44 with the bulk at chgtol 1e-17 (pending)
+     - not met: mod_dc on the extracted int1 takes 13.6 CPU-minutes at ss_cold (13.8 at tt, 13.7 at ff_hot), from 42-44 with the bulk at chgtol 1e-17; trimmed pacer windows take 4.5% fewer iterations, clean with the same dc_mean at three corners, and trapezoidal integration's fifth off decides wrongly at ff_hot (pending)
    * - T1
      - With sclk stopped between two test-mode readings, both synchroniser flops on the sclk side
        still hold 1 when done rises again, so the second reading shifts out stale or empty bits.
@@ -174,7 +174,7 @@ the schematic unless it says extracted.
      - Charge tolerance 1e-15 for the bulk of each run, with the clean-run check rerunning a
        flipped clock tightly; the test-mode rows at the two extreme corners, tt by a make target.
      - the CPU time that .ci/run prints
-     - not met: .ci/run took 370 CPU-minutes (48.9 minutes on 8 cores) with the bulk at chgtol 1e-17; the bulk now runs at the default tolerance with a 100 ps paced step across the CLK edges and the rises of p1 and p2, about 13.7 CPU-minutes a run, clean at three corners; .ci/run not timed since (pending)
+     - not met: .ci/run took 370 CPU-minutes (48.9 minutes on 8 cores) with the bulk at chgtol 1e-17; the bulk now runs at the default tolerance with a 100 ps paced step across the CLK edges and p1's rise and 200 ps across p2's rise, about 13 CPU-minutes a run, clean at three corners; .ci/run not timed since (pending)
    * - L3
      - Splicing one clean rerun clock into a trajectory that went on from the wrong state leaves
        the glitch's error in the bits (0.00549 instead of 4.3e-5).

@@ -276,11 +276,12 @@ def test_breakpoints_cover_the_edges_and_the_strobe_only():
 
 
 def shape(pace, local):
-    """The first pacer source's envelope at local time `local`, evaluated as ngspice would."""
-    expression = re.search(r"^bpace0 pace0 0 v=sin\(\S+?\*time\+\S+?\)\*(.*)$", pace, re.MULTILINE)
+    """The first pacer source's envelope at local time `local`, evaluated as ngspice would with
+    its sines at 1: the sum of its windows' envelopes."""
+    expression = re.search(r"^bpace0 pace0 0 v=(.*)$", pace, re.MULTILINE).group(1)
     names = {"time": local, "min": min, "max": max, "cos": math.cos, "floor": math.floor,
-             "u": lambda value: float(value > 0)}
-    return eval(expression.group(1), {"__builtins__": {}}, names)
+             "sin": lambda _: 1.0, "u": lambda value: float(value > 0)}
+    return eval(expression, {"__builtins__": {}}, names)
 
 
 def test_the_pacer_covers_the_clk_edges_and_the_rises_of_p1_and_p2_only():
@@ -289,8 +290,8 @@ def test_the_pacer_covers_the_clk_edges_and_the_rises_of_p1_and_p2_only():
     assert pace.count("bpace") == mod_run.PACE_PHASES and "w=" not in pace
     edge = mod_run.TSTART + 4 * mod_run.TCLK - start
     half = edge + mod_run.TCLK / 2
-    windows = ((edge - 0.2e-9, edge + 2.5e-9), (edge + 16e-9, edge + 23e-9),
-               (half - 0.2e-9, half + 2.5e-9), (half + 16e-9, half + 23e-9))
+    windows = ((edge - 0.2e-9, edge + 2.5e-9), (edge + 16.5e-9, edge + 20e-9),
+               (half - 0.2e-9, half + 2.5e-9), (half + 17e-9, half + 22e-9))
     for low, high in windows:
         assert shape(pace, low + 0.2e-9) == pytest.approx(1)
         assert shape(pace, high - 0.2e-9) == pytest.approx(1)
@@ -299,6 +300,9 @@ def test_the_pacer_covers_the_clk_edges_and_the_rises_of_p1_and_p2_only():
         assert min(abs(np.array(times) - low - 20e-12)) < 1e-15
     assert shape(pace, edge + 100e-9) == 0 and shape(pace, edge - 300e-9) == 0
     assert shape(pace, half + 100e-9) == 0
+    # p2's window at twice the step
+    assert pace.count(f"sin({0.5 / 50e-12:.6g}*time") == 3 * mod_run.PACE_PHASES
+    assert pace.count(f"sin({0.5 / 100e-12:.6g}*time") == mod_run.PACE_PHASES
     # and the next rising edge's window and p1's, which open before the run ends
     assert len(times) == 2 * (len(windows) + 2)
 

@@ -131,11 +131,13 @@ and ff_hot, and `make test-mode-tt` records tt.
 In that run each of the eight modulator runs took 39 to 44 minutes, beside the other seven, with
 no tight rerun, and the whole of `.ci/run` took 48.9 minutes and 370 CPU-minutes. The bulk of each
 run now takes the default charge tolerance, with the step held to 100 ps across the CLK edges and
-the rises of p1 and p2 and 20 ns elsewhere: mod_dc took 13.8, 13.6 and 13.7 CPU-minutes at tt,
-ss_cold and ff_hot, with no tight rerun, no glitch and dc_mean 3.59e-4 at each. The design review
-budgets 8 core-minutes a run and 200 CPU-minutes for CI, so neither budget is met yet; the whole
-of `.ci/run` has not been timed with the new bulk (see the note on the modulator run time and
-signoff/pending).
+p1's rise, 200 ps across p2's rise and 20 ns elsewhere: mod_dc took 15.2, 14.8 and 15.3 CPU-minutes
+at tt, ss_cold and ff_hot on a machine then about a quarter slower per iteration than for the
+13.7 of the bulk before (4.5% fewer iterations side by side), with no tight rerun, no glitch and
+dc_mean 3.59e-4 at each. The design review budgets 8 core-minutes a run and 200 CPU-minutes for
+CI, so neither budget is met yet; trapezoidal integration, the one setting found that takes a
+fifth off, decides wrongly at ff_hot, and the whole of `.ci/run` has not been timed with the new
+bulk (see the note on the modulator run time and signoff/pending).
 
 Recorded runs outside CI are in doc/runs/: the crossings (twelve corners beyond the three of
 sign-off, on the schematic), the mismatch samples at the three corners with the comparator's

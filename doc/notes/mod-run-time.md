@@ -149,3 +149,84 @@ mV a device) and follow the step taken at the strobe; 50 ps steps moved one too 
 it -1, with the sign of u2 and as the sign-off run did, and at 100 ps +1 again. Open: a finer
 step at the strobe alone would likely give those decisions back, at a cost not yet measured in a
 whole run.
+
+## A second cut: where the iterations go
+
+The target was another 20-25% off each run, to about 10.5 CPU-minutes, for fourteen runs in 200.
+Counted first, from the ff_hot state saved before clock 50, one clock at a time with the run
+stopped at each mark (ngspice's own iteration count): the bulk took 2136 Newton iterations in the
+clock, and the same clock without any pacer 1886, with a glitch. Iterations, not points, set the
+time: 87% of it is the devices' evaluation (about 1.2-1.6 ms an iteration, with the machine's
+load), and the window points are short and cheap, the free ones long and dear.
+
+| span, from CLK's rise | iterations (points) with the pacer | without |
+|---|---|---|
+| 300 ns before to 0 (a piece's start) | 94 (48) | 114 (58) |
+| CLK's rise, 0 to 2.5 ns | 180 (56) | 187 (35) |
+| 2.5 ns to p1's window | 212 (54) | 172 (42) |
+| p1's window, 2 ns before to 5 ns after p1 crosses | 416 (121) | 304 (47) |
+| to 100 ns | 132 (39) | 104 (30) |
+| to CLK's fall | 93 (44) | 94 (44) |
+| CLK's fall, 0 to 2.5 ns | 247 (78) | 366 (41) |
+| to p2's window | 170 (42) | 153 (36) |
+| p2's window | 375 (119) | 192 (45) |
+| to 100 ns after the fall | 119 (35) | 102 (29) |
+| to the next rise | 98 (44) | 98 (44) |
+
+So the whole pacer costs about 12% (14% over four clocks, 9208 against 7928 iterations), and no
+shaping of its windows can take 20% off: the rest is the circuit's own edges at the default
+tolerances, about 4 iterations a point, one step in six rejected on its truncation error.
+
+Tried from saved states at ff_hot (before clocks 50 and 118) and ss_cold (before clock 141),
+gear unless named; iterations over 4 clocks, or 8 where marked, one ngspice run a try, three beside
+each other. "u2's sign" is whether the near-zero decisions (clock 51 at u2 = -1.0 mV, clock 118 at
++1.6 mV) follow it.
+
+| bulk setting | iterations | points a clock | glitches | result |
+|---|---|---|---|---|
+| today's: pacer 100 ps, edges -0.2/+2.5 ns, p1 and p2 -2/+5 ns (clocks 50-53) | 9208 | 598 | 0 | 51 against u2's sign |
+| the same, clocks 118-121 | 9314 | 603 | 0 | 118 with it |
+| windows' ramps 0.3 ns, or C2-smooth ramps, or the breakpoints 1 ns apart | | 597-609 | 0 | no fewer points: the steps shrink at each end of a window whatever the ramp |
+| p1 and p2 windows -0.5/+3 and -0.5/+4 ns | | 554 | 0 | misses the strobe flip seen 1.07-0.85 ns before p1 crosses |
+| p1 and p2 -1/+3 and -1/+4 ns | 9162 | 565 | 0 | -0.5% |
+| and p2's at 200 ps | 8894 / 8897 | 541 | 0 | -3.4% / -4.5% (clocks 118-121) |
+| p1 -1.5/+2 ns, p2 -1/+4 ns at 200 ps | 8912 / 8874 | 540 | 0 | -3.2% / -4.7%; 51 with u2's sign, 118 against |
+| the same with p2 at 100 ps | 9162 / 9098 | 564 | 0 | -0.5% / -2.3% |
+| and a 25 ps step from 0.2 ns before to 0.6 ns after p1 crosses | 9383 / 9436 | 584 | 0 | +1.9% / +1.3%; both with u2's sign |
+| the same at 50 ps | 9247 / 9394 | 570 | 0 | 51 against, 118 with |
+| no pacer | 7928 | 351 | 3 | the pacer's whole cost |
+| pacer at the CLK edges only / at p1 and p2 only | 7972 / 8977 | 424 / 498 | 3 / 1 | both are needed |
+| maximum step 30 ns | 8989 | 569 | 0 | -2.4%; not taken, 50 ns flipped the latch in phase 2 |
+| trtol 5 | 10555 | 685 | 0 | +15% |
+| 3 or 12 pacer sources | 9325 / 9377 | 556 / 613 | 0 | more |
+| maxord 3 or 4 | 9208 | 598 | 0 | no change at all |
+| trapezoidal, pacer as today (steps about 155 ps in the windows), 8 clocks | 12878 against 17724 | 406 | 0 | -27%; clock 123 against u2 at -5.0 mV |
+| trapezoidal, pacer sine at 62 ps (steps about 100 ps), 8 clocks | 14307 | 482 | 0 | -19%; clock 54 decided +1 at u2 = -13.6 mV, where gear's run decided -1 with the same u1 and u2 |
+| and 25 ps at the strobe (-0.3/+1 ns), 8 clocks | 16069 | 544 | 0 | -9% |
+| and 50 ps at the strobe, p1 -1.5/+2 ns, p2 -1/+4 ns, 8 clocks | 14705 / 14770 / 14670 (ss_cold) | 473 | 0 | -17%; every decision of the 24 clocks with u2's sign |
+| the same and today's, 16 clocks side by side | 28871 against 34900 | 464 against 567 | 0 | -17% iterations, 42.5 against 55.9 CPU s |
+
+Whole mod_dc runs, `signoff sim signoff/ophrel.toml mod_dc --corner tt,ss_cold,ff_hot -j 3`, with
+/usr/bin/time around the three (CPU a corner from its process's children):
+
+| bulk | tt / ss_cold / ff_hot CPU minutes | glitches | err | result |
+|---|---|---|---|---|
+| trapezoidal, last row above | 13.5 / 13.3 / 13.7 (2484 s in all) | 0 | 3.59e-4 / 6.75e-4 / 3.59e-4 | dropped: 9 decisions at ff_hot over 10 mV against u2 (up to 35.9 mV, clock 77), 14 in all |
+| p1 -1.5/+2 ns, p2 -1/+4 ns at 200 ps, gear (taken) | 15.2 / 14.8 / 15.3 (2734 s in all) | 0 | 3.59e-4 at each | 0 tight reruns, mod_post's wrong 0 |
+
+The machine ran slower per iteration through these runs than for the runs above (2.0 ms against
+1.6 ms for today's bulk on the same 16 ff_hot clocks within half an hour), so whole runs made at
+different times compare only by iterations or side by side. Side by side on clocks 50-65 at
+ff_hot the taken bulk took 33338 iterations against 34900 (-4.5%) and 69.2 against 71.2 CPU s.
+Against the sign-off run's bits it gives every decision at tt and ss_cold; at ff_hot 18 differ, in
+four runs of four to six clocks that each start at a decision within 2.4 mV of zero and end with
+the same bits again. Clocks 51 (u2 -1.5 mV) and 118 (+0.4 mV) now decide with u2's sign; clock 22
+(+0.7 mV) decides against it, where the run before decided with it.
+
+Trapezoidal integration, the one setting that took a fifth off, makes the StrongARM decide
+against u2 by up to 36 mV at ff_hot with steps of 50-100 ps at the strobe: it does not damp the
+fast modes that the strobe's edge excites, and gear does. The pacer's whole cost is 12-14%, so the
+20-25% cut, to 10.5 CPU-minutes a run, is not reached at the default tolerances; what is left is
+the circuit's own edges, about 1900 iterations a clock. Pieces of 32 clocks were not tried: a
+piece costs about 1 s of its own (parsing and the operating point), 8 s a run, while one glitch
+would throw away up to 31 clocks, about 100 s.
