@@ -96,7 +96,7 @@ the schematic unless it says extracted.
      - medium
      - Each run within 8 core-minutes, measured at ss_cold.
      - the measured time of one modulator run, in the README
-     - not met: mod_dc on the extracted int1 takes 13.6 CPU-minutes at ss_cold (13.8 at tt, 13.7 at ff_hot), from 42-44 with the bulk at chgtol 1e-17; trimmed pacer windows take 4.5% fewer iterations, clean with the same dc_mean at three corners, and trapezoidal integration's fifth off decides wrongly at ff_hot (pending)
+     - not met: each 256-clock modulator run took 14 to 16 CPU-minutes in the sign-off run of be0f73e (13.6 to 13.8 alone), from 42-44 with the bulk at chgtol 1e-17; the attempts are recorded in the note on the modulator run time (pending)
    * - T1
      - With sclk stopped between two test-mode readings, both synchroniser flops on the sclk side
        still hold 1 when done rises again, so the second reading shifts out stale or empty bits.
@@ -176,7 +176,7 @@ the schematic unless it says extracted.
      - Charge tolerance 1e-15 for the bulk of each run, with the clean-run check rerunning a
        flipped clock tightly; the test-mode rows at the two extreme corners, tt by a make target.
      - the CPU time that .ci/run prints
-     - not met: .ci/run took 370 CPU-minutes (48.9 minutes on 8 cores) with the bulk at chgtol 1e-17; the bulk now runs at the default tolerance with a 100 ps paced step across the CLK edges and p1's rise and 200 ps across p2's rise, about 13 CPU-minutes a run, clean at three corners; .ci/run not timed since (pending)
+     - not met: .ci/run took 241.9 CPU-minutes (64.2 minutes on 8 cores) with fourteen modulator runs, the model bench's and its fault's included, from 370 with eight runs before; chgtol 1e-15 flipped the latch, so the bulk runs at the default tolerance with a paced 100-200 ps step across the clock edges and the p1 and p2 rises (pending, three attempts recorded)
    * - L3
      - Splicing one clean rerun clock into a trajectory that went on from the wrong state leaves
        the glitch's error in the bits (0.00549 instead of 4.3e-5).
@@ -184,7 +184,7 @@ the schematic unless it says extracted.
      - A glitched piece is thrown away from the glitched clock on; the run goes on from the
        rerun's end state, each piece checked before the next.
      - dc_mean at ff_hot; the clean-run check's tests
-     - met: dc_mean 3.6e-4 at ff_hot, as at tt and ss_cold; the check's tests pass
+     - met: dc_mean 3.6e-4 at ff_hot, as at tt and ss_cold; model_agree 4.7e-4 / 4.7e-4 / 3.2e-4 at tt / ss_cold / ff_hot (limit 0.005), no glitch in the model bench's own runs; the check's tests pass
    * - L4
      - A smaller maximum step does not bound the single accepted step in which a latch node of
        2-3 fC flips under the charge tolerance, so a numerical flip can recur.
@@ -203,7 +203,7 @@ the schematic unless it says extracted.
      - make overload; the clean-run check's tests
      - make overload: 80 clipped clocks counted apart, 0 glitches; the tests of the check count a clipped stretch as clipped, not as a glitch
 
-Results are from the sign-off run that .ci/run made on a clean clone of commit 3640c73 (2026-12-23), unless the row names a recorded run. The logic bench and flow figures (R7, R8, T1, T2) are from `signoff sim` runs of the benches logic and flow, not yet from a whole sign-off run.
+Results are from the sign-off run that .ci/run made on a clean clone of commit be0f73e (2026-12-24), verdicts SIGNOFF PASS for both configurations, unless the row names a recorded run.
 
 Checked and not taken: one reviewer of the plan expected the 40 mismatch samples of the offset
 row to run at every corner in CI. The sign-off command runs a row with samples at the typical

@@ -67,63 +67,64 @@ are below it, joined by metal trunks on the left.
 ## Results
 
 The figures come from the `signoff run` of every configuration in signoff/ that `.ci/run` made on
-a clean clone of commit 3640c73 (2026-12-23, verdicts SIGNOFF PASS for int1 and SIGNOFF OPEN for
+a clean clone of commit be0f73e (2026-12-24, verdicts SIGNOFF PASS for int1 and SIGNOFF PASS for
 ophrel), and the table was printed from those runs' `spec/values.csv` by `doc/results_table.py`.
-The netlist column is signoff's: "layout" is int1 alone, extracted, and "configured" is the
-models configuration's netlists, that is the extracted int1 in every bench that holds int1 (the
-modulator runs, settle, ota1_gain, noise, offset, ota1_range and stab1's clocked copy) and the
-schematic for every other block. The extracted netlist is Magic's, with its one-finger devices joined as in the
-schematic (note: modulator runs on the extracted int1 ran at half speed). stab1 opens the loop
-between OTA1 and its network, so it runs the schematic's int1net and ota1 with the drawn block's
-extracted wiring capacitance as explicit loads. The offset row is the mean -3 sigma to mean +3
-sigma of 40 mismatch samples at tt. The five rows of the test logic come from `signoff sim` runs of the
-benches logic (netlist "RTL", around the ideal model) and flow ("routed": worst of the slow and
-fast libraries after extraction), not yet from a whole sign-off run; they have no analog corner.
+The source column says what was simulated. "Extracted int1" is Magic's netlist of the drawn first
+integrator, with its one-finger devices joined as in the schematic (note: modulator runs on the
+extracted int1 ran at half speed), in every bench that holds int1; the other blocks are
+schematics. stab1 opens the loop between OTA1 and its network, so it runs the schematic's int1net
+and ota1 with the drawn block's extracted wiring capacitance as explicit loads. The model rows come
+from the model bench: block runs at the corner give the model its parameters, the model gives the
+SNDR of a -6 dBFS tone over 65536 clocks, and its mean at 1/11 FS is held against the bench's own
+256-clock transistor run. The offset row is the mean -3 sigma to mean +3 sigma of 40 mismatch
+samples at tt. The logic rows have no analog corner.
 
-| row | limit | unit | tt | ss_cold | ff_hot | netlist | status |
+| row | limit | unit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| sndr | >= 76 | dB |  |  |  |  | not built yet |
-| sndr_stretch | >= 80 | dB |  |  |  |  | not built yet |
-| model_agree | <= 0.005 |  |  |  |  |  | not built yet |
-| noise | <= 16 | uVrms | 12.8 | 12.12 | 14.26 | configured | met |
-| noise_stretch | <= 12 | uVrms | 12.8 | 12.12 | 14.26 | configured | missed (stretch) |
-| ota1_gain | >= 60 | dB | 73.54 | 73.48 | 71.11 | configured | met |
-| settle | <= 700 | ns | 478.8 | 620.3 | 363.6 | configured | met |
-| dc_mean | <= 0.01 |  | 0.000359 | 0.000359 | 0.000359 | configured | met |
-| function_tt | <= 0.01 |  | 0.001422 |  |  | configured | met |
-| swing1 | <= 0.68 | V | 0.6089 |  |  | configured | met |
-| swing2 | <= 0.68 | V | 0.3981 |  |  | configured | met |
-| power | <= 260 | uW | 95.02 |  |  | configured | met |
-| offset | >= -6 and <= 6 | mV | -1.041 to 0.8678 |  |  | configured | met |
-| ota1_pm | >= 60 | deg | 70.59 | 74.46 | 65.61 | configured | met |
-| ota1_cm_pm | >= 45 | deg | 57.52 | 59.02 | 55.16 | configured | met |
-| ota2_pm | >= 60 | deg | 81.17 | 86.19 | 76.9 | configured | met |
-| ota2_cm_pm | >= 45 | deg | 87.44 | 88.3 | 84.85 | configured | met |
-| bias_startup | <= 20 | us | 0.06408 | 0.2645 | 0.03536 | configured | met |
-| logic_bench | <= 0 |  | 0 |  |  | RTL | met |
-| logic_reset | <= 0 |  | 0 |  |  | RTL | met |
-| flow_setup | >= 0 | ns | 14.08 |  |  | routed | met |
-| flow_hold | >= 0 | ns | 0.1198 |  |  | routed | met |
-| flow_drc | <= 0 |  | 0 |  |  | routed | met |
-| test_offset_mode | <= 0.01 |  |  | 0 | 0 | configured | met |
-| test_level_mode | <= 0.01 |  |  | 4.3e-05 | 0.000201 | configured | met |
-| decisions_dc | <= 0 |  | 0 | 0 | 0 | configured | met |
-| decisions_tt | <= 0 |  | 0 |  |  | configured | met |
-| decisions_test_cm | <= 0 |  |  | 0 | 0 | configured | met |
-| decisions_test_dc | <= 0 |  |  | 0 | 0 | configured | met |
-| glitches_dc | <= 0 |  | 0 | 0 | 0 | configured | met |
-| glitches_tt | <= 0 |  | 0 |  |  | configured | met |
-| glitches_test_cm | <= 0 |  |  | 0 | 0 | configured | met |
-| glitches_test_dc | <= 0 |  |  | 0 | 0 | configured | met |
-| ota1_input_range | >= 1 |  | 1 | 1 | 1 | configured | met |
-| int2_settle | <= 700 | ns | 415.8 | 571.9 | 280.5 | configured | met |
-| comparator_time | <= 50 | ns | 0.698 | 1.822 | 0.402 | configured | met |
-| comparator_right | >= 1 |  | 1 | 1 | 1 | configured | met |
-| phase_gap | >= 5 | ns | 12.76 | 14.62 | 12.8 | configured | met |
-| phase_gap_max | <= 30 | ns | 13.42 | 15.64 | 13.3 | configured | met |
-| early_switch | >= 3 and <= 8 | ns | 4.23 | 5.068 | 4.099 | configured | met |
-| clock_gating | >= 1 |  | 1 | 1 | 1 | configured | met |
-| int1_settle | <= 700 | ns | 479.8 | 621.5 | 364.7 | layout | met |
+| sndr | >= 76 | dB | 79.22 | 79.95 | 79.74 | model, parameters from block runs with the extracted int1 | met |
+| sndr_stretch | >= 80 | dB | 79.22 | 79.95 | 79.74 | model, parameters from block runs with the extracted int1 | missed (stretch) |
+| model_agree | <= 0.005 |  | 0.000474 | 0.000474 | 0.000316 | model and its own transistor run (extracted int1) | met |
+| noise | <= 16 | uVrms | 12.8 | 12.12 | 14.26 | extracted int1, other blocks schematic | met |
+| noise_stretch | <= 12 | uVrms | 12.8 | 12.12 | 14.26 | extracted int1, other blocks schematic | missed (stretch) |
+| ota1_gain | >= 60 | dB | 73.54 | 73.48 | 71.11 | extracted int1, other blocks schematic | met |
+| settle | <= 700 | ns | 478.8 | 620.3 | 363.6 | extracted int1, other blocks schematic | met |
+| dc_mean | <= 0.01 |  | 0.000359 | 0.000359 | 0.000359 | extracted int1, other blocks schematic | met |
+| function_tt | <= 0.01 |  | 0.001422 |  |  | extracted int1, other blocks schematic | met |
+| swing1 | <= 0.68 | V | 0.6064 |  |  | extracted int1, other blocks schematic | met |
+| swing2 | <= 0.68 | V | 0.3881 |  |  | extracted int1, other blocks schematic | met |
+| power | <= 260 | uW | 95.03 |  |  | extracted int1, other blocks schematic | met |
+| offset | >= -6 and <= 6 | mV | -1.041 to 0.8678 |  |  | extracted int1, other blocks schematic | met |
+| ota1_pm | >= 60 | deg | 70.59 | 74.46 | 65.61 | schematic, extracted wiring as loads | met |
+| ota1_cm_pm | >= 45 | deg | 57.52 | 59.02 | 55.16 | schematic, extracted wiring as loads | met |
+| ota2_pm | >= 60 | deg | 81.17 | 86.19 | 76.9 | schematic | met |
+| ota2_cm_pm | >= 45 | deg | 87.44 | 88.3 | 84.85 | schematic | met |
+| bias_startup | <= 20 | us | 0.06408 | 0.2645 | 0.03536 | schematic | met |
+| logic_bench | <= 0 |  | 0 |  |  | RTL in Icarus | met |
+| logic_reset | <= 0 |  | 0 |  |  | RTL in Icarus | met |
+| flow_setup | >= 0 | ns | 14.08 |  |  | routed logic, OpenROAD | met |
+| flow_hold | >= 0 | ns | 0.1198 |  |  | routed logic, OpenROAD | met |
+| flow_drc | <= 0 |  | 0 |  |  | routed logic, OpenROAD | met |
+| test_offset_mode | <= 0.01 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
+| test_level_mode | <= 0.01 |  |  | 4.3e-05 | 0.000201 | extracted int1, other blocks schematic | met |
+| decisions_dc | <= 0 |  | 0 | 0 | 0 | extracted int1, other blocks schematic | met |
+| decisions_tt | <= 0 |  | 0 |  |  | extracted int1, other blocks schematic | met |
+| decisions_test_cm | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
+| decisions_test_dc | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
+| glitches_dc | <= 0 |  | 0 | 0 | 0 | extracted int1, other blocks schematic | met |
+| glitches_tt | <= 0 |  | 0 |  |  | extracted int1, other blocks schematic | met |
+| glitches_test_cm | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
+| glitches_test_dc | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
+| decisions_model | <= 0 |  | 0 | 0 | 0 | model and its own transistor run (extracted int1) | met |
+| glitches_model | <= 0 |  | 0 | 0 | 0 | model and its own transistor run (extracted int1) | met |
+| ota1_input_range | >= 1 |  | 1 | 1 | 1 | extracted int1, other blocks schematic | met |
+| int2_settle | <= 700 | ns | 415.8 | 571.9 | 280.5 | schematic | met |
+| comparator_time | <= 50 | ns | 0.698 | 1.822 | 0.402 | schematic | met |
+| comparator_right | >= 1 |  | 1 | 1 | 1 | schematic | met |
+| phase_gap | >= 5 | ns | 12.76 | 14.62 | 12.8 | schematic | met |
+| phase_gap_max | <= 30 | ns | 13.42 | 15.64 | 13.3 | schematic | met |
+| early_switch | >= 3 and <= 8 | ns | 4.23 | 5.068 | 4.099 | schematic | met |
+| clock_gating | >= 1 |  | 1 | 1 | 1 | schematic | met |
+| int1_settle | <= 700 | ns | 479.8 | 621.5 | 364.7 | extracted int1 alone | met |
 
 The modulator rows are 256-clock runs of the whole circuit from power-up, checked clock by clock
 (architecture: a clean run). D may change only in the comparator's decision window, and each
@@ -132,20 +133,19 @@ is thrown away with the rest of its piece and rerun from its saved state with ti
 The glitches rows count what comes back under two such reruns. The test-mode rows run at ss_cold
 and ff_hot, and `make test-mode-tt` records tt.
 
-In that run each of the eight modulator runs took 39 to 44 minutes, beside the other seven, with
-no tight rerun, and the whole of `.ci/run` took 48.9 minutes and 370 CPU-minutes. The bulk of each
-run now takes the default charge tolerance, with the step held to 100 ps across the CLK edges and
-p1's rise, 200 ps across p2's rise and 20 ns elsewhere: mod_dc took 15.2, 14.8 and 15.3 CPU-minutes
-at tt, ss_cold and ff_hot on a machine then about a quarter slower per iteration than for the
-13.7 of the bulk before (4.5% fewer iterations side by side), with no tight rerun, no glitch and
-dc_mean 3.59e-4 at each. The design review budgets 8 core-minutes a run and 200 CPU-minutes for
-CI, so neither budget is met yet; trapezoidal integration, the one setting found that takes a
-fifth off, decides wrongly at ff_hot, and the whole of `.ci/run` has not been timed with the new
-bulk (see the note on the modulator run time and signoff/pending).
+That run holds fourteen 256-clock modulator runs: mod_tt, mod_dc and the model bench's own run
+at three corners, the test-mode runs at two, and the rerun of the model bench at three corners
+under its planted fault. Each took 14 to 16 minutes beside the others, with no tight rerun, and
+the whole of `.ci/run` took 64.2 minutes and 241.9 CPU-minutes. The bulk of each run takes the
+default charge tolerance, with the step held to 100 ps across the CLK edges and p1's rise, 200 ps
+across p2's rise and 20 ns elsewhere (before: 1e-17 with 20 ps breakpoints, 42-44 minutes a run
+and 370 CPU-minutes). The design review budgets 8 core-minutes a run and 200 CPU-minutes for CI,
+so neither budget is met; the attempts are in the note on the modulator run time and the item is
+on signoff/pending.
 
 Recorded runs outside CI are in doc/runs/: the crossings (twelve corners beyond the three of
 sign-off, on the schematic), the mismatch samples at the three corners with the comparator's
-offset (mean -1.2 mV, sigma 5.6 mV at tt), the overload case at ss_cold (back to a clean 1/11 FS
+offset (mean -1.2 mV, sigma 5.6 mV at tt), the model's stable input range at the three corners, the test mode at tt, the overload case at ss_cold (back to a clean 1/11 FS
 conversion 20 clocks after 64 clocks at 1.2 FS), and the switch on-resistance (DAC gate 3.79 kohm
 at vcm, 1.08 V, ss_cold, against 5).
 
