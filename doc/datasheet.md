@@ -171,12 +171,13 @@ in doc/runs/) and the transistor overload case (make overload):
 The model converts DC levels up to full scale within 0.01, because both integrators only stop at
 2.5 to 3.0 times full scale (their clip levels from the block runs). Beyond about 0.7 FS, however,
 the first integrator's output, with the 0.10 to 0.13 FS kick that the second integrator's sampling
-gives it at the start of phase 1, passes 1.7 FS, where the OTAs leave the region in which their
-gain was measured. The datasheet range therefore stops there.
+gives it at the start of phase 1, passes the specification's swing of 1.7 FS, which the model does
+not hold to. The datasheet range therefore stops there.
 
 An input beyond the range does not lock the loop. On transistors at ss_cold, 1.2 FS for 64 clocks
 followed by 1/11 FS gives a clean 1/11 FS conversion again 20 clocks after the overload ends
-(the overload record; schematic int1, before the DAC and OTA2 changes of the corner work).
+(the overload record, made on the schematic int1 before the DAC gates were widened and OTA2's Cc
+was reduced).
 
 ## Plots
 
