@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import BenchError, corner_parameters  # noqa: E402
+from model import BAND_HZ, DISCARD, FS_HZ, RECORD, TONE_BIN, BenchError, corner_parameters  # noqa: E402
 from ophrel import modelsim  # noqa: E402
 from ophrel.sndr import sndr_db  # noqa: E402
 from ophrel.waves import WaveError  # noqa: E402
@@ -31,9 +31,6 @@ COUNT = 4096
 TOLERANCE = 0.01
 LEVELS = np.round(np.arange(-1.10, 1.1001, 0.01), 2)
 LEVELS_DB = (-100, -80, -60, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1)
-RECORD = 65536
-DISCARD = 512
-TONE_BIN = 67
 
 
 def largest_kicks(name, figures, _cpu_s, kicks):
@@ -85,7 +82,7 @@ def main():
                                      amplitude=10 ** (level_db / 20), tone_bin=TONE_BIN,
                                      record=RECORD)
             try:
-                value = sndr_db(bits[DISCARD:], 512e3, 2e3, TONE_BIN)
+                value = sndr_db(bits[DISCARD:], FS_HZ, BAND_HZ, TONE_BIN)
             except WaveError:
                 # a tone under the noise is not the largest bin: no figure at that level
                 value = float("nan")
