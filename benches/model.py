@@ -1,16 +1,14 @@
-"""Model bench: block runs give the model its parameters at this corner, the model gives SNDR, and the
-model is held against this bench's own transistor modulator at 1/11 of full scale.
+"""Model bench: block runs give the model its parameters at this corner, and the model gives SNDR.
 
 Block runs (benches/model_blocks.py): OTA1 and OTA2 gain inside their integrators, each
 integrator's clip level, the comparator's offset by bisection and the noise estimate. They are
 written to model_params.txt in the run folder. The model then converts a -6 dBFS tone on bin
-TONE_BIN (65536 clocks after 512 discarded) for sndr_db, and 1/11 of full scale for 256 clocks,
-whose weighted mean is compared with that of the transistor run (benches/mod_run.py, checked
-clock by clock as every modulator run) for agree.
+TONE_BIN (65536 clocks after 512 discarded) once for each noise seed of SEEDS, and sndr_db comes
+from the mean of their signal and noise powers. The model's agreement with the transistors at
+1/11 of full scale is mod_dc's (benches/mod_dc.py), beside its transistor run.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,10 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model_blocks import block_parameters  # noqa: E402
+from model_blocks import BenchError, block_parameters  # noqa: E402
 from ophrel import modelsim  # noqa: E402
-from ophrel.modulator import weighted_mean  # noqa: E402
-from ophrel.sndr import sndr_db  # noqa: E402
+from ophrel.sndr import mean_sndr_db  # noqa: E402
 from ophrel.waves import WaveError  # noqa: E402
 
 FS_HZ = 512e3
@@ -30,38 +27,10 @@ RECORD = 65536
 DISCARD = 512
 TONE_BIN = 67
 AMPLITUDE = 0.5
-DC = 1 / 11
-DC_CLOCKS = 256
-TRANSISTOR_FIGURES = ("mean", "err", "wrong", "glitches", "clipped", "reruns", "runs")
-
-
-class BenchError(Exception):
-    pass
-
-
-def printed(text, names):
-    """Values of `name = number` lines; every name must be there."""
-    found = {name: modelsim.number(value, name) for _, name, value in modelsim.assignments(text)
-             if name in names}
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"not printed: {', '.join(missing)}")
-    return found
-
-
-def transistor_run(folder):
-    """This bench's own 256-clock transistor conversion of 1/11 of full scale."""
-    sdm = folder / "sdm"
-    sdm.mkdir(exist_ok=True)
-    env = {**os.environ, "SIGNOFF_DIR": str(sdm)}
-    with open(folder / "sdm.log", "w") as log:
-        done = subprocess.run([sys.executable, str(ROOT / "benches" / "mod_run.py"), "--x=1/11",
-                               "--target=1/11"], cwd=ROOT, env=env, stdout=subprocess.PIPE,
-                              stderr=log, text=True)
-    (folder / "sdm.txt").write_text(done.stdout)
-    if done.returncode:
-        raise BenchError(f"the transistor run failed: see {folder / 'sdm.log'}")
-    return printed(done.stdout, TRANSISTOR_FIGURES)
+# one seed's in-band noise power scatters by about +-0.7 dB (review V3); the mean of eight
+# independent seeds by a third of that, at about a second of Icarus a seed. More seeds rather than
+# a longer record keep each record, its tone bin and its bin width as they were
+SEEDS = tuple(range(1, 9))
 
 
 def corner_parameters(report=None):
@@ -78,32 +47,25 @@ def corner_parameters(report=None):
     return folder, modelsim.read_parameters((folder / "model_params.txt").read_text())
 
 
+def tone_streams(folder, parameters, amplitude=AMPLITUDE):
+    """The model's bits for a tone at `amplitude` of full scale, a record for each noise seed."""
+    return [modelsim.simulate(folder, f"tone_{seed}", parameters, RECORD + DISCARD,
+                              amplitude=amplitude, tone_bin=TONE_BIN, record=RECORD,
+                              seed=seed)[DISCARD:] for seed in SEEDS]
+
+
+def parameter_lines(parameters):
+    return [f"{name.lower()} = {parameters[name]:.6g}" for name in modelsim.PARAMETERS]
+
+
 def main():
     try:
         folder, parameters = corner_parameters()
-
-        tone = modelsim.simulate(folder / "model", "tone", parameters, RECORD + DISCARD,
-                                 amplitude=AMPLITUDE, tone_bin=TONE_BIN, record=RECORD)
-        sndr = sndr_db(tone[DISCARD:], FS_HZ, BAND_HZ, TONE_BIN)
-        dc = modelsim.simulate(folder / "model", "dc", parameters, DC_CLOCKS, dc=DC)
-        model_mean = weighted_mean(dc)
-
-        sdm = transistor_run(folder)
+        sndr = mean_sndr_db(tone_streams(folder / "model", parameters), FS_HZ, BAND_HZ, TONE_BIN)
     except (BenchError, WaveError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-
-    lines = [f"{name.lower()} = {parameters[name]:.6g}" for name in modelsim.PARAMETERS]
-    lines += [
-        f"sndr_db = {sndr:.2f}",
-        f"model_mean = {model_mean:.6f}",
-        f"sdm_mean = {sdm['mean']:.6f}",
-        f"agree = {abs(model_mean - sdm['mean']):.6f}",
-        f"wrong = {int(sdm['wrong'])}",
-        f"glitches = {int(sdm['glitches'])}",
-        f"reruns = {int(sdm['reruns'])}",
-    ]
-    print("\n".join(lines))
+    print("\n".join(parameter_lines(parameters) + [f"sndr_db = {sndr:.2f}"]))
     return 0
 
 

@@ -7,7 +7,7 @@ is the span around zero in which every level converts. The model clips where eac
 well past the specification's swing of SWING full scale, so the swing range is printed too: the span
 in which each integrator's sampled peak, plus the kick that its next stage's sampling gives the
 continuous output (review F5, from the clip runs), stays within SWING. SNDR is measured as the model bench does,
-for a tone on bin TONE_BIN at each level of LEVELS_DB.
+from the mean powers of its noise seeds, at each level of LEVELS_DB.
 """
 
 import sys
@@ -19,9 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import BAND_HZ, DISCARD, FS_HZ, RECORD, TONE_BIN, BenchError, corner_parameters  # noqa: E402
+from model import BAND_HZ, FS_HZ, TONE_BIN, BenchError, corner_parameters, tone_streams  # noqa: E402
 from ophrel import modelsim  # noqa: E402
-from ophrel.sndr import sndr_db  # noqa: E402
+from ophrel.sndr import mean_sndr_db  # noqa: E402
 from ophrel.waves import WaveError  # noqa: E402
 
 SWING = 1.7
@@ -78,11 +78,9 @@ def main():
 
         rows = ["level_dbfs,sndr_db"]
         for level_db in LEVELS_DB:
-            bits = modelsim.simulate(folder / "model", "tone", parameters, RECORD + DISCARD,
-                                     amplitude=10 ** (level_db / 20), tone_bin=TONE_BIN,
-                                     record=RECORD)
+            streams = tone_streams(folder / "model", parameters, amplitude=10 ** (level_db / 20))
             try:
-                value = sndr_db(bits[DISCARD:], FS_HZ, BAND_HZ, TONE_BIN)
+                value = mean_sndr_db(streams, FS_HZ, BAND_HZ, TONE_BIN)
             except WaveError:
                 # a tone under the noise is not the largest bin: no figure at that level
                 value = float("nan")

@@ -57,8 +57,8 @@ def source(configuration, spec):
     bench = spec["figure"].split(".")[0]
     if configuration == "int1":
         return "extracted int1 alone"
-    if spec["figure"] in ("model.agree", "model.wrong", "model.glitches"):
-        return "model and its own transistor run (extracted int1)"
+    if spec["figure"] == "mod_dc.agree":
+        return "model and mod_dc's transistor run (extracted int1)"
     if bench in SOURCES:
         return SOURCES[bench]
     if bench in EXTRACTED_BENCHES:

@@ -3,6 +3,7 @@
 The tone must sit on a whole bin, so that its power lies in bins k-1..k+1 of the Hann spectrum.
 Signal is the power of bins k +- SIGNAL_BINS, noise and distortion everything else in the band
 from bin DC_BINS + 1 up. Both are sums of windowed bins, so the window's power gain cancels.
+Several records of one length (the model's noise seeds) give one figure from their mean powers.
 """
 
 import numpy as np
@@ -35,7 +36,19 @@ def band_bins(points, fs, band):
 def sndr_db(stream, fs, band, tone_bin):
     """SNDR in dB of `stream` (a bitstream of +-1, or any samples) sampled at fs, in 0..band,
     for a tone on bin `tone_bin`."""
-    power = spectrum(stream)
+    return mean_sndr_db([stream], fs, band, tone_bin)
+
+
+def mean_sndr_db(streams, fs, band, tone_bin):
+    """SNDR in dB of several records of one length (one a noise seed), each as sndr_db takes it:
+    their spectra are averaged, so signal and noise are each the mean of the records' powers."""
+    try:
+        streams = np.asarray(streams, dtype=float)
+    except ValueError as error:
+        raise WaveError(f"the streams are not one length of numbers: {error}") from error
+    if streams.ndim != 2 or not len(streams):
+        raise WaveError("need one or more streams, of one length")
+    power = np.mean([spectrum(stream) for stream in streams], axis=0)
     last = band_bins(len(power) * 2 - 2, fs, band)
     if not DC_BINS + SIGNAL_BINS < tone_bin <= last - SIGNAL_BINS:
         raise WaveError(f"tone bin {tone_bin} is not inside the band's bins "

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ophrel.sndr import bits_from_text, sndr_db
+from ophrel.sndr import bits_from_text, mean_sndr_db, sndr_db
 from ophrel.waves import WaveError
 
 from loop import loop_states
@@ -78,3 +78,45 @@ def test_garbled_stream_fails():
     with pytest.raises(WaveError, match="not a bit"):
         bits_from_text("1\n0\nx\n1\n")
     assert list(bits_from_text("1\n0\n\n1\n")) == [1.0, -1.0, 1.0]
+
+
+def test_seeds_average_their_noise_powers():
+    # noise powers P and 3P average to 2P: 3.01 dB under P alone. Summing them would give 6.02,
+    # halving the sum twice 0, and averaging the two figures in dB 2.39
+    rng = np.random.default_rng(7)
+    noise = rng.normal(0, 0.01, POINTS)
+    one = sndr_db(tone(0.5) + noise, FS, BAND, BIN)
+    both = mean_sndr_db([tone(0.5) + noise, tone(0.5) + np.sqrt(3) * noise], FS, BAND, BIN)
+    assert one - both == pytest.approx(10 * np.log10(2), abs=0.01)
+
+
+def test_copies_of_one_record_give_its_own_figure():
+    # signal and noise are both means: four copies of a record are that record
+    stream = tone(0.5) + np.random.default_rng(8).normal(0, 0.01, POINTS)
+    assert mean_sndr_db([stream] * 4, FS, BAND, BIN) == pytest.approx(sndr_db(stream, FS, BAND, BIN),
+                                                                      abs=1e-9)
+
+
+def test_seeds_of_white_noise_of_known_power():
+    # eight draws of 0.01 rms in the band's share 1/128, minus the 8 of the 256 band bins that are
+    # the tone's and DC's: within 0.3 dB, where one draw scatters by about 0.3 dB
+    rng = np.random.default_rng(9)
+    expected = 10 * np.log10((0.5 ** 2 / 2) / (0.01 ** 2 / 128 * 249 / 256))
+    streams = [tone(0.5) + rng.normal(0, 0.01, POINTS) for _ in range(8)]
+    assert mean_sndr_db(streams, FS, BAND, BIN) == pytest.approx(expected, abs=0.3)
+
+
+def test_missing_or_garbled_seeds_fail():
+    stream = tone(0.5)
+    with pytest.raises(WaveError, match="one or more"):
+        mean_sndr_db([], FS, BAND, BIN)
+    with pytest.raises(WaveError, match="one or more"):
+        mean_sndr_db(stream, FS, BAND, BIN)
+    with pytest.raises(WaveError, match="one length"):
+        mean_sndr_db([stream, stream[:32768]], FS, BAND, BIN)
+    with pytest.raises(WaveError, match="one length"):
+        mean_sndr_db([stream, ["1"] * POINTS, ["x"] * POINTS], FS, BAND, BIN)
+    garbled = stream.copy()
+    garbled[5] = np.inf
+    with pytest.raises(WaveError, match="finite"):
+        mean_sndr_db([stream, garbled], FS, BAND, BIN)
