@@ -34,4 +34,14 @@ vdp dp_s 0 dc {held*vdd} pwl(0 0 {t0+2384.125n} 0 {t0+2386.125n} {vdd} {t0+3334.
 rdp dp_s dp 50
 vdpb dpb_s 0 dc 0 pwl(0 0 1u {vdd} {t0+2384.125n} {vdd} {t0+2386.125n} 0 {t0+3334.125n} 0 {t0+3336.125n} {vdd} {t0+6290.375n} {vdd}) r={t0+2384.125n}
 rdpb dpb_s dpb 50
+vp2d p2d_s 0 dc {held*vdd} pwl(0 0 {t0+431n} 0 {t0+433n} {vdd} {t0+1381n} {vdd} {t0+1383n} 0 {t0+2384.125n} 0) r={t0+431n}
+rp2d p2d_s p2d 50
+vp2db p2db_s 0 dc 0 pwl(0 0 1u {vdd} {t0+431n} {vdd} {t0+433n} 0 {t0+1381n} 0 {t0+1383n} {vdd} {t0+2384.125n} {vdd}) r={t0+431n}
+rp2db p2db_s p2db 50
 
+* int1's chopper from clkgen's own divider on p2d; chop_on = 0 (alterparam) holds the straight
+* state, and every dc solve holds it too
+.param chop_on=1
+vchop chop_s 0 dc 0 pwl(0 0 1u {chop_on*vdd})
+rchop chop_s chop 50
+xchop vdd 0 p2d p2db chop cha chab chb chbb chopgen

@@ -1,6 +1,7 @@
 * int1 bench harness; the deck sets .param tclk t0 vcm_v fs_v held, and drives inp and inn
 * x = 0 steps u1 by 0.2 V differential a clock (clocked.inc: dn on even clocks, dp on odd ones)
 .include clocked.inc
+.include ../blocks/clkgen.sp
 
 * bias block: ib1 into int1, ib2 into a copy of ota2's reference diode, vcmi to the top plates
 xbias vdd 0 ib ib2 vcmi bias
@@ -22,7 +23,7 @@ rstb scmb_s stb 50
 * int1's own supply current (OTA1; the switches and cmfb draw none)
 vidd vdd vddi 0
 xdut vddi 0 inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm scmb st stb
-+ dp dpb dn dnb u1p u1n int1
++ dp dpb dn dnb u1p u1n cha chab chb chbb int1
 
 * int2's input: c1' 0.5 pF a side, bottom plate sampling u1 under p1d, top plate to vcmi
 .subckt int2in vdd vss up un vcm vcmi p1 p2 p1d p1db

@@ -100,6 +100,7 @@ vtn tn_s 0 pwl(0 0 1u {vtn})
 vclk clk_s 0 pulse(0 {vdd} {tstart} 2n 2n {width} {tclk})
 vtest test_s 0 pwl(0 0 1u {test})
 vtsel tsel_s 0 pwl(0 0 1u {tsel0} {tsel_t} {tsel0} {tsel_t2} {tsel1})
+vchop chop_s 0 pwl(0 0 1u {chop})
 """
 
 SOURCES_NEXT = """
@@ -114,6 +115,7 @@ vtn tn_s 0 {vtn}
 vclk clk_s 0 pulse(0 {vdd} {delay:.12g} 2n 2n {width} {tclk})
 vtest test_s 0 {test}
 vtsel tsel_s 0 {tsel1}
+vchop chop_s 0 {chop}
 """
 
 LOADS = """
@@ -128,7 +130,8 @@ rtn tn_s tinn 1k
 rclk clk_s clk 50
 rtest test_s test 50
 rtsel tsel_s tsel 50
-xdut vdd 0 inp inn tinp tinn vrefp vrefn vcm clk test tsel dout sdm
+rchop chop_s chop 50
+xdut vdd 0 inp inn tinp tinn vrefp vrefn vcm clk test tsel dout chop sdm
 * logic input and wire on dout
 xload dout 0 cparasitic c=50f
 """
@@ -298,6 +301,7 @@ def levels(args, vdd):
         "vtp": vcm + args.tcm + args.xt * FS / 2, "vtn": vcm + args.tcm - args.xt * FS / 2,
         "test": vdd if args.test else 0.0,
         "tsel0": vdd * args.tsel_first, "tsel1": vdd * args.tsel,
+        "chop": vdd * args.chop,
         "tsel_t": args.tsel_at, "tsel_t2": args.tsel_at + 2e-9,
         "tclk": TCLK, "width": TCLK / 2 - 2e-9, "tstart": TSTART,
     }
@@ -572,6 +576,8 @@ def main(argv=None):
     parser.add_argument("--tsel-first", type=int, default=0, choices=(0, 1),
                         help="tsel during power-up, before --tsel-at")
     parser.add_argument("--tsel-at", type=float, default=1.0, help="time of the tsel step, s")
+    parser.add_argument("--chop", type=int, default=1, choices=(0, 1),
+                        help="int1's chopper: 1 toggles once a clock (the product's mode), 0 holds it")
     parser.add_argument("--nclk", type=int, default=256)
     parser.add_argument("--target", help="expected weighted mean; none for an overload case")
     parser.add_argument("--swing", action="store_true")

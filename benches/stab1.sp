@@ -25,7 +25,7 @@ rtb vcma tb 1k
 * phase 1: p1, sin high; c1 sampling, off the virtual ground; int2's c1' on the outputs
 xb1 vdda 0 ib11 ib21 vcmi1 bias
 xd21 ib21 ib21 vdda vdda sg13_lv_pmos w=8u l=1u ng=2
-xo1 vdda 0 a1n a1p o1p o1n ib11 c1y vbcm1 ota1
+xo1 vdda 0 a1n a1p o1p o1n ib11 c1y vbcm1 vdda 0 0 vdda ota1
 xn1 vdda 0 ina inb ta tb vcma vrpa vrna vcmi1 vdda 0 0 vdda vdda 0 0 vdda 0 vdda 0 vdda 0 vdda
 + o1p o1n g1p g1n c1x vbcm1 int1net
 xl1 vdda 0 o1p o1n vcma vcmi1 vdda 0 vdda 0 int2in
@@ -33,7 +33,7 @@ xl1 vdda 0 o1p o1n vcma vcmi1 vdda 0 vdda 0 int2in
 * phase 2: p2, dp high; c1 on the virtual ground with the dac; int2's input open
 xb2 vdda 0 ib12 ib22 vcmi2 bias
 xd22 ib22 ib22 vdda vdda sg13_lv_pmos w=8u l=1u ng=2
-xo2 vdda 0 a2n a2p o2p o2n ib12 c2y vbcm2 ota1
+xo2 vdda 0 a2n a2p o2p o2n ib12 c2y vbcm2 vdda 0 0 vdda ota1
 xn2 vdda 0 ina inb ta tb vcma vrpa vrna vcmi2 0 vdda vdda 0 0 vdda 0 vdda 0 vdda vdda 0 0 vdda
 + o2p o2n g2p g2n c2x vbcm2 int1net
 xl2 vdda 0 o2p o2n vcma vcmi2 0 vdda 0 vdda int2in

@@ -1,4 +1,5 @@
 .subckt clkgen vdd vss clk d test tsel p1 p1b p2 p2b p1d p1db sin sinb scm scmb st stb dp dpb dn dnb
++ chop cha chab chb chbb
 
 * input buffers, minimum size
 xmi1n ckb clk vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -119,4 +120,68 @@ xmf22n f2c f2b vss vss sg13_lv_nmos w=0.3u l=3u
 xmf22p f2c f2b vdd vdd sg13_lv_pmos w=0.6u l=3u
 xmf23n f2 f2c vss vss sg13_lv_nmos w=0.3u l=3u
 xmf23p f2 f2c vdd vdd sg13_lv_pmos w=0.6u l=3u
+
+* chopper phases, toggling once a clock after p2d falls
+xchop vdd vss p2d p2db chop cha chab chb chbb chopgen
+.ends
+
+* divide by two on p2d's falling edge, then break-before-make phases for int1's chopper quads; the
+* whole toggle fits between p2d falling and p1 rising. chop low holds the straight state (cha)
+.subckt chopgen vdd vss p2d p2db chop cha chab chb chbb
+xmr1n rst chop vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmr1p rst chop vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* master, open while p2d is high
+xmt1n m p2d qb vss sg13_lv_nmos w=0.3u l=0.13u
+xmt1p m p2db qb vdd sg13_lv_pmos w=0.6u l=0.13u
+xmi1n mb m vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmi1p mb m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmi2n mf mb vss vss sg13_lv_nmos w=0.3u l=0.5u  $ long: the feedback yields to the open gate
+xmi2p mf mb vdd vdd sg13_lv_pmos w=0.6u l=0.5u
+xmt2n m p2db mf vss sg13_lv_nmos w=0.3u l=0.13u
+xmt2p m p2d mf vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* slave, open while p2d is low; its nor clears q while chop is low
+xmt3n s p2db mb vss sg13_lv_nmos w=0.3u l=0.13u
+xmt3p s p2d mb vdd sg13_lv_pmos w=0.6u l=0.13u
+xmn3na q s vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn3nb q rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmn3pa n3s rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmn3pb q s n3s vdd sg13_lv_pmos w=1.2u l=0.13u
+xmi4n qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmi4p qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmi5n sf q vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmi5p sf q vdd vdd sg13_lv_pmos w=0.6u l=0.5u
+xmt4n s p2d sf vss sg13_lv_nmos w=0.3u l=0.13u
+xmt4p s p2db sf vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* break before make: each side's nor waits for the other side's phase, delayed, to fall
+xmnan na q vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmnbn na fb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmnap nas q vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmnbp na fb nas vdd sg13_lv_pmos w=1.2u l=0.13u
+xmncn nb qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmndn nb fa vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmncp nbs qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmndp nb fa nbs vdd sg13_lv_pmos w=1.2u l=0.13u
+
+* drivers: 8 switch gates of under 10 ff each and wire a phase
+xmoan chab na vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmoap chab na vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmobn cha chab vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmobp cha chab vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmocn chbb nb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmocp chbb nb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmodn chb chbb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmodp chb chbb vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* the gap: two long-channel inverters from each phase back to the other side's nor
+xmfa1n fa1 cha vss vss sg13_lv_nmos w=0.3u l=1u  $ about 1 ns a stage at ff_hot
+xmfa1p fa1 cha vdd vdd sg13_lv_pmos w=0.6u l=1u
+xmfa2n fa fa1 vss vss sg13_lv_nmos w=0.3u l=1u
+xmfa2p fa fa1 vdd vdd sg13_lv_pmos w=0.6u l=1u
+xmfb1n fb1 chb vss vss sg13_lv_nmos w=0.3u l=1u
+xmfb1p fb1 chb vdd vdd sg13_lv_pmos w=0.6u l=1u
+xmfb2n fb fb1 vss vss sg13_lv_nmos w=0.3u l=1u
+xmfb2p fb fb1 vdd vdd sg13_lv_pmos w=0.6u l=1u
 .ends

@@ -2,7 +2,8 @@
 .include cmfb.sp
 
 .subckt int1 vdd vss inp inn tinp tinn vcm vrefp vrefn vcmi ib p1 p1b p2 p2b sin sinb scm scmb st stb dp dpb dn dnb outp outn
-xota vdd vss vgn vgp outp outn ib cmc vbcm ota1
++ cha chab chb chbb
+xota vdd vss vgn vgp outp outn ib cmc vbcm cha chab chb chbb ota1
 xnet vdd vss inp inn tinp tinn vcm vrefp vrefn vcmi p1 p1b p2 p2b sin sinb scm scmb st stb dp dpb dn dnb
 + outp outn vgp vgn cmc vbcm int1net
 .ends

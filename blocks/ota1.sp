@@ -1,12 +1,19 @@
-.subckt ota1 vdd vss inp inn outp outn ib cmc vbcm
+.subckt ota1 vdd vss inp inn outp outn ib cmc vbcm cha chab chb chbb
 * bias reference, unit 4u/1u = 1.25 uA
 xm0 ib ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 * tail: 16 units, 20 uA at tt, ~16 uA at ss_cold (bias 4.05 uA) for slewing
 xm1 tail ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16
 * pair: bulk to source for headroom at vcmi 0.3 V; wl 192 um2 for flicker (5.3 uV in band a device at
 * tt, 5.9 at ff_hot); its ~2 pF of gate at each virtual ground sets beta ~0.5 in phase 2
-xm2a d1n inp tail tail sg13_lv_pmos w=48u l=4u ng=12
-xm2b d1p inn tail tail sg13_lv_pmos w=48u l=4u ng=12
+xm2a d1n ga tail tail sg13_lv_pmos w=48u l=4u ng=12
+xm2b d1p gb tail tail sg13_lv_pmos w=48u l=4u ng=12
+
+* input chopper: cha straight, chb crossed. nmos alone at the virtual grounds' 0.3 v; 1u/0.13u is
+* ~2 kohm at ss_cold against the pair's gate, and under 1 fC of injection
+xmcia ga cha inp vss sg13_lv_nmos w=1u l=0.13u
+xmcib gb cha inn vss sg13_lv_nmos w=1u l=0.13u
+xmcic gb chb inp vss sg13_lv_nmos w=1u l=0.13u
+xmcid ga chb inn vss sg13_lv_nmos w=1u l=0.13u
 * first-stage loads: 9 units of 8u/12u; l = 12u puts gm3 below gm1 (2.2 uV in band each; referred to
 * the input, flicker goes as 1/l^2 at a fixed current, not with w), and 72u rather than 27u brings vdsat
 * down so that load and cascode fit under vgs6 at ff_hot (27u sat in triode there)
@@ -39,14 +46,26 @@ xm13 vbc vbc xbc vss sg13_lv_nmos w=2u l=0.5u ng=1
 xm14 xbc xbc vss vss sg13_lv_nmos w=12u l=12u ng=3
 
 * second stage: 10 uA a side; w/l 1.5 trades the loads' headroom hot against swing cold
-xm6a outp d1n vss vss sg13_lv_nmos w=3u l=2u ng=1
-xm6b outn d1p vss vss sg13_lv_nmos w=3u l=2u ng=1
+xm6a outp e1n vss vss sg13_lv_nmos w=3u l=2u ng=1
+xm6b outn e1p vss vss sg13_lv_nmos w=3u l=2u ng=1
 xm7a outp ib vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xm7b outn ib vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 
 * miller: cc 3 pF a side, nulling resistor ~ 1.5/gm6
 xcca za outp cap_cmim w=44.5u l=44.5u
 xccb zb outn cap_cmim w=44.5u l=44.5u
-xrza za d1n vss rppd w=0.5u l=30u
-xrzb zb d1p vss rppd w=0.5u l=30u
+xrza za e1n vss rppd w=0.5u l=30u
+xrzb zb e1p vss rppd w=0.5u l=30u
+
+* output chopper: between the first stage (d1) and the second stage's gates with the miller network,
+* so the outputs and cc's charge never reverse at a toggle. d1 sits at vgs6, near mid rail, where
+* one device alone is off at ss_cold: transmission gates
+xmcoan e1n cha d1n vss sg13_lv_nmos w=2u l=0.13u
+xmcoap e1n chab d1n vdd sg13_lv_pmos w=4u l=0.13u
+xmcobn e1p cha d1p vss sg13_lv_nmos w=2u l=0.13u
+xmcobp e1p chab d1p vdd sg13_lv_pmos w=4u l=0.13u
+xmcocn e1p chb d1n vss sg13_lv_nmos w=2u l=0.13u
+xmcocp e1p chbb d1n vdd sg13_lv_pmos w=4u l=0.13u
+xmcodn e1n chb d1p vss sg13_lv_nmos w=2u l=0.13u
+xmcodp e1n chbb d1p vdd sg13_lv_pmos w=4u l=0.13u
 .ends

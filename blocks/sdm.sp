@@ -4,15 +4,16 @@
 .include int2.sp
 .include comparator.sp
 
-.subckt sdm vdd vss inp inn tinp tinn vrefp vrefn vcm clk test tsel dout
+.subckt sdm vdd vss inp inn tinp tinn vrefp vrefn vcm clk test tsel dout chop
 
 * bias and phases
 xbias vdd vss ib1 ib2 vcmi bias
-xclk vdd vss clk d test tsel p1 p1b p2 p2b p1d p1db sin sinb scm scmb st stb dp dpb dn dnb clkgen
+xclk vdd vss clk d test tsel p1 p1b p2 p2b p1d p1db sin sinb scm scmb st stb dp dpb dn dnb
++ chop cha chab chb chbb clkgen
 
 * loop
 xint1 vdd vss inp inn tinp tinn vcm vrefp vrefn vcmi ib1 p1 p1b p2 p2b sin sinb scm scmb st stb
-+ dp dpb dn dnb u1p u1n int1
++ dp dpb dn dnb u1p u1n cha chab chb chbb int1
 xint2 vdd vss u1p u1n vcm vrefp vrefn vcmi ib2 p1 p1b p2 p2b p1d p1db dp dpb dn dnb u2p u2n int2
 xcmp vdd vss u2p u2n p1 d db comparator
 
@@ -40,4 +41,8 @@ xw13 vcmi vss cparasitic c=30f
 xw14 ib1 vss cparasitic c=15f
 xw15 ib2 vss cparasitic c=15f
 xw16 d vss cparasitic c=15f
+xw17 cha vss cparasitic c=15f
+xw18 chab vss cparasitic c=15f
+xw19 chb vss cparasitic c=15f
+xw20 chbb vss cparasitic c=15f
 .ends sdm
