@@ -1,8 +1,8 @@
 * supply, references and phases of a clocked integrator bench; the deck sets .param tclk t0
 * vcm_v fs_v held. dc is phase 2 with dp on when held = 1 (op, ac and noise of a held
 * integrator), and 0 when held = 0 (a copy only the transient powers)
-* clock origin mid phase 1: p1 falls at 400 ns, p1d 5 ns later, p2 rises at 426 ns, p2d 5 ns
-* later, both fall 950 ns on; dn on even clocks, dp on odd ones
+* clock origin mid phase 1: p1 falls at 400 ns, p1d 5 ns later, p2 rises at 426 ns, p2d 4 ns and the
+* dac phases 5 ns later, all fall 950 ns on; dn on even clocks, dp on odd ones
 
 * supply and references, ramped from 0 V over 1 us
 vdd vdd 0 dc {held*vdd} pwl(0 0 1u {vdd})
@@ -34,9 +34,9 @@ vdp dp_s 0 dc {held*vdd} pwl(0 0 {t0+2384.125n} 0 {t0+2386.125n} {vdd} {t0+3334.
 rdp dp_s dp 50
 vdpb dpb_s 0 dc 0 pwl(0 0 1u {vdd} {t0+2384.125n} {vdd} {t0+2386.125n} 0 {t0+3334.125n} 0 {t0+3336.125n} {vdd} {t0+6290.375n} {vdd}) r={t0+2384.125n}
 rdpb dpb_s dpb 50
-vp2d p2d_s 0 dc {held*vdd} pwl(0 0 {t0+431n} 0 {t0+433n} {vdd} {t0+1381n} {vdd} {t0+1383n} 0 {t0+2384.125n} 0) r={t0+431n}
+vp2d p2d_s 0 dc {held*vdd} pwl(0 0 {t0+430n} 0 {t0+432n} {vdd} {t0+1380n} {vdd} {t0+1382n} 0 {t0+2383.125n} 0) r={t0+430n}
 rp2d p2d_s p2d 50
-vp2db p2db_s 0 dc 0 pwl(0 0 1u {vdd} {t0+431n} {vdd} {t0+433n} 0 {t0+1381n} 0 {t0+1383n} {vdd} {t0+2384.125n} {vdd}) r={t0+431n}
+vp2db p2db_s 0 dc 0 pwl(0 0 1u {vdd} {t0+430n} {vdd} {t0+432n} 0 {t0+1380n} 0 {t0+1382n} {vdd} {t0+2383.125n} {vdd}) r={t0+430n}
 rp2db p2db_s p2db 50
 
 * int1's chopper from clkgen's own divider on p2d; chop_on = 0 (alterparam) holds the straight

@@ -77,9 +77,11 @@ STROBE_WINDOW = (-2e-9, 5e-9)
 FIRST_STROBE = (-0.2e-9, 60e-9)
 # windows of the pacer: anchor, start and end from it, step bound in units of PACE. The latches
 # flipped in long steps across the CLK edges, 1.07-0.85 ns before p1 crosses mid supply and
-# 2.4-3.0 ns after p2 does (0.63 ns); the StrongARM decides 0.13 ns after p1 crosses
+# 2.4-3.0 ns after p2 does (0.63 ns); the StrongARM decides 0.13 ns after p1 crosses. The gap
+# between the CLK rise's window and p1's holds the chopper's divider and its break-before-make
+# edges, whose time moves with the corner: a looser bound over the whole of it
 PACE_WINDOWS = (("rise", -0.2e-9, 2.5e-9, 1), ("fall", -0.2e-9, 2.5e-9, 1),
-                ("p1", -1.5e-9, 2e-9, 1), ("p2", -1e-9, 4e-9, 2))
+                ("p1", -1.5e-9, 2e-9, 1), ("p2", -1e-9, 4e-9, 2), ("gap", 2.5e-9, -1.5e-9, 3))
 # clocks a free run covers: a glitch throws away the rest of its piece, and each piece costs
 # an operating point
 PIECE = 16
@@ -257,7 +259,12 @@ def pacer(start, stop, p1_lag, bound):
     lag = p1_lag if p1_lag is not None else 0.0
     windows = []
     for anchor, before, after, scale in PACE_WINDOWS:
-        at = {"rise": 0.0, "fall": TCLK / 2, "p1": lag, "p2": TCLK / 2 + lag}[anchor]
+        at = {"rise": 0.0, "fall": TCLK / 2, "p1": lag, "p2": TCLK / 2 + lag, "gap": 0.0}[anchor]
+        if anchor == "gap":
+            # from the rise's window to p1's; the first clock's p1 window covers it already
+            if p1_lag is None:
+                continue
+            after += lag
         if p1_lag is None and anchor in ("p1", "p2"):
             before, after = FIRST_STROBE
         windows.append((at, before, after, bound * scale))

@@ -3,10 +3,11 @@
 xm0 ib ib vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 * tail: 16 units, 20 uA at tt, ~16 uA at ss_cold (bias 4.05 uA) for slewing
 xm1 tail ib vdd vdd sg13_lv_pmos w=64u l=1u ng=16
-* pair: bulk to source for headroom at vcmi 0.3 V; wl 192 um2 for flicker (5.3 uV in band a device at
-* tt, 5.9 at ff_hot); its ~2 pF of gate at each virtual ground sets beta ~0.5 in phase 2
-xm2a d1n ga tail tail sg13_lv_pmos w=48u l=4u ng=12
-xm2b d1p gb tail tail sg13_lv_pmos w=48u l=4u ng=12
+* pair: bulk to source for headroom at vcmi 0.3 v. the chopper moves its flicker to fs/2, so it is
+* sized for gm and gate: 48u/2u keeps gm1 (folded thermal noise) and halves the gate on each
+* virtual ground (beta 0.5 to ~0.6 in phase 2); 24u/2u settled no faster and folded 9% more noise
+xm2a d1n ga tail tail sg13_lv_pmos w=48u l=2u ng=12
+xm2b d1p gb tail tail sg13_lv_pmos w=48u l=2u ng=12
 
 * input chopper: cha straight, chb crossed. nmos alone at the virtual grounds' 0.3 v; 1u/0.13u is
 * ~2 kohm at ss_cold against the pair's gate, and under 1 fC of injection

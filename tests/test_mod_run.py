@@ -84,7 +84,8 @@ def test_merge_shifts_later_runs_and_keeps_each_up_to_its_state(tmp_path):
 
 def namespace():
     return mod_run.argparse.Namespace(x=-0.5, xt=1 / 11, tcm=-0.025, test=True, tsel=1,
-                                      tsel_first=0, tsel_at=9e-6, x_first=0.0, x_first_clocks=0)
+                                      tsel_first=0, tsel_at=9e-6, x_first=0.0, x_first_clocks=0,
+                                      chop=1)
 
 
 def test_restart_holds_state_and_keeps_the_clock_edges():
@@ -284,27 +285,32 @@ def shape(pace, local):
     return eval(expression, {"__builtins__": {}}, names)
 
 
-def test_the_pacer_covers_the_clk_edges_and_the_rises_of_p1_and_p2_only():
+def test_the_pacer_covers_the_clk_edges_the_chopper_gap_and_the_rises_of_p1_and_p2_only():
     start = mod_run.lead_time(4)
     pace, times = mod_run.pacer(start, mod_run.lead_time(5) + 320e-9, 18e-9, 50e-12)
     assert pace.count("bpace") == mod_run.PACE_PHASES and "w=" not in pace
     edge = mod_run.TSTART + 4 * mod_run.TCLK - start
     half = edge + mod_run.TCLK / 2
-    windows = ((edge - 0.2e-9, edge + 2.5e-9), (edge + 16.5e-9, edge + 20e-9),
-               (half - 0.2e-9, half + 2.5e-9), (half + 17e-9, half + 22e-9))
+    # the rising side is one span: CLK's edge, the chopper's gap up to p1's window, and p1's
+    windows = ((edge - 0.2e-9, edge + 20e-9), (half - 0.2e-9, half + 2.5e-9),
+               (half + 17e-9, half + 22e-9))
     for low, high in windows:
         assert shape(pace, low + 0.2e-9) == pytest.approx(1)
         assert shape(pace, high - 0.2e-9) == pytest.approx(1)
         assert shape(pace, low - 0.05e-9) == 0 and shape(pace, high + 0.05e-9) == 0
         assert min(abs(np.array(times) - low)) < 1e-15
         assert min(abs(np.array(times) - low - 20e-12)) < 1e-15
+    assert shape(pace, edge + 9e-9) == pytest.approx(1)
+    for opens in (edge + 2.5e-9, edge + 16.5e-9):
+        assert min(abs(np.array(times) - opens)) < 1e-15
     assert shape(pace, edge + 100e-9) == 0 and shape(pace, edge - 300e-9) == 0
-    assert shape(pace, half + 100e-9) == 0
-    # p2's window at twice the step
+    assert shape(pace, half + 9e-9) == 0 and shape(pace, half + 100e-9) == 0
+    # p2's window at twice the step, the gap at three times
     assert pace.count(f"sin({0.5 / 50e-12:.6g}*time") == 3 * mod_run.PACE_PHASES
     assert pace.count(f"sin({0.5 / 100e-12:.6g}*time") == mod_run.PACE_PHASES
-    # and the next rising edge's window and p1's, which open before the run ends
-    assert len(times) == 2 * (len(windows) + 2)
+    assert pace.count(f"sin({0.5 / 150e-12:.6g}*time") == mod_run.PACE_PHASES
+    # five windows, and the next rising edge's window, gap and p1's, which open before the run ends
+    assert len(times) == 2 * (5 + 3)
 
 
 def test_the_first_clock_paces_the_whole_gap_and_not_the_power_up():
