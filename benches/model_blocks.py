@@ -127,10 +127,8 @@ def run_deck(folder, name, deck, uses_int1, names, header, netlist):
 
 
 def noise_estimate(folder, header, netlist, temp_c):
-    plates, sides = noise_bench.find_c1(Path(netlist).read_text())
-    deck = noise_bench.write_deck(folder, header, netlist, plates, sides)
-    log = noise_bench.run_ngspice(deck)
-    return noise_bench.figures(log, Path(folder) / noise_bench.TABLE, temp_c)["vin_uv"]
+    """The noise bench's vin_uv: chopped if the chopper alternates, else unchopped."""
+    return noise_bench.run(folder, header, netlist, temp_c)["vin_uv"]
 
 
 def write_params(folder, params):

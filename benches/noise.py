@@ -2,7 +2,10 @@
 
 The figure is an estimate from .noise (ngspice has no periodic noise analysis). C1 is not assumed:
 copies of the netlist's own C1 capacitors are measured in AC with the corner's models, and the
-smaller side is used.
+smaller side is used. The .noise holds the chopper static and straight (both states give the same
+density across C1). The clocked transient that sets the holds runs with chop = 1 and records the
+chopper's phases: vin_uv is the chopped estimate only if the chopper alternates (review K3), else
+the unchopped one, which is printed beside it as vin_unchopped_uv.
 """
 
 import os
@@ -11,11 +14,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ophrel.noise import read_density, sampled_estimate  # noqa: E402
-from ophrel.waves import WaveError, read_table  # noqa: E402
+from ophrel.noise import estimates, read_density  # noqa: E402
+from ophrel.waves import WaveError, column, read_table  # noqa: E402
 
 CIRCUIT = ROOT / "benches" / "noise_int1.inc"
 HARNESS = ROOT / "benches" / "int1_bench.inc"
@@ -23,23 +28,38 @@ BIAS = ROOT / "blocks" / "bias.sp"
 TOP_PLATES = ("tp", "tn")
 BOTTOM_PLATES = ("bp", "bn")
 TABLE = "noise_c1.txt"
+CHOP_TABLE = "chop_phases.txt"
 F_START, F_STOP = 0.5, 100e6
 
 # R3: the held operating point must land within this of the clocked transient's levels
 OP_TOLERANCE_MV = 20
 
+# p2 wholly high in clock k: t0 + k tclk + these (clocked.inc); the first two clocks are not judged
+PHASE2 = (428e-9, 1376e-9)
+SKIP_CLOCKS = 2
+NOTE = ("vin_uv and vin_unchopped_uv are estimates from .noise of a held phase 2 with a static"
+        " chopper, not a periodic noise analysis; vin_uv is the chopped one only if chop_alternates is 1")
+
 CONTROL = """
-.options method=gear gmin=1e-15
+.options method=gear gmin=1e-15 reltol=1e-4
 .csparam tstop={{t0 + nclk*tclk - 500n}}
 .csparam th={{t0 + (nclk - 1)*tclk + 1370n}}
+.csparam sched_t0={{t0}}
+.csparam sched_tclk={{tclk}}
+.csparam sched_nclk={{nclk}}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+echo "sched_t0_s = $&sched_t0"
+echo "sched_tclk_s = $&sched_tclk"
+echo "sched_nclk = $&sched_nclk"
 
-* clocked transient with the holds open: levels at the end of the last phase 2, a dp clock
-save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(xdut.cmc)
+* clocked transient with the holds open and chop = 1: levels at the end of the last phase 2, a dp
+* clock, and the chopper's phases in every clock
+save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(xdut.cmc) v(cha) v(chb) v(vdd)
 tran 1n $&tstop 0 5n
+wrdata {chop_table} v(cha) v(chb) v(vdd)
 let tr_op = -99
 let tr_on = -99
 let tr_gp = -99
@@ -270,7 +290,8 @@ def c1_probe(sides):
 def write_deck(folder, header, netlist, plates, sides, points=20):
     probes = [f"e{side} c1{side[-1]} 0 xdut.{top} xdut.{bottom} 1"
               for side, (top, bottom) in zip(("c1p", "c1n"), plates)]
-    control = CONTROL.format(points=points, f_start=F_START, f_stop=F_STOP, table=TABLE)
+    control = CONTROL.format(points=points, f_start=F_START, f_stop=F_STOP, table=TABLE,
+                             chop_table=CHOP_TABLE)
     text = "\n".join([
         "noise: int1 held in phase 2, density across c1",
         f".include {header}",
@@ -318,23 +339,78 @@ def printed(text, names):
 
 
 def estimate(table_path, c1, temp_c):
-    """The sampled estimate in uVrms from a wrdata noise table."""
+    """Both sampled estimates in uVrms from a wrdata noise table: {"chopped": parts, "unchopped": parts}."""
     freq, density = read_density(read_table(table_path))
-    parts = sampled_estimate(freq, density, c1, temp_c)
-    return {name: value * 1e6 for name, value in parts.items()}
+    both = estimates(freq, density, c1, temp_c)
+    return {mode: {name: value * 1e6 for name, value in parts.items()} for mode, parts in both.items()}
 
 
-def figures(log, table_path, temp_c):
-    """The bench's figures from its ngspice log and noise table."""
+def phase2_states(record, t0, tclk, nclk, skip=SKIP_CLOCKS):
+    """The chopper's state in the phase 2 of each clock from skip to nclk - 1: +1 straight (cha high,
+    chb low throughout), -1 crossed (chb high, cha low throughout), 0 neither. High and low are
+    against half of the recorded vdd, on the record's own points and its values at the window's ends.
+    A record that is garbled, lacks a phase or does not span every window raises WaveError."""
+    time = np.asarray(column(record, "time"), dtype=float)
+    cha, chb, vdd = (np.asarray(column(record, name), dtype=float) for name in ("v(cha)", "v(chb)", "v(vdd)"))
+    if not len(time) == len(cha) == len(chb) == len(vdd) or len(time) < 2:
+        raise WaveError("the chopper record's columns differ in length or are too short")
+    if not all(np.all(np.isfinite(values)) for values in (time, cha, chb, vdd)):
+        raise WaveError("the chopper record has non-finite values")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("the chopper record's time does not rise")
+    if not (tclk > 0 and nclk == int(nclk) and nclk > skip):
+        raise WaveError(f"no clocks to judge: tclk {tclk}, nclk {nclk}, {skip} skipped")
+    states = []
+    for k in range(skip, int(nclk)):
+        start, stop = (t0 + k * tclk + edge for edge in PHASE2)
+        if start < time[0] or stop > time[-1]:
+            raise WaveError(f"the chopper record {time[0]:g}-{time[-1]:g} s misses phase 2 of clock {k}")
+        inside = (time > start) & (time < stop)
+        if np.count_nonzero(inside) < 2:
+            raise WaveError(f"the chopper record has under two points in phase 2 of clock {k}")
+        ends = [start, stop]
+        half = np.concatenate([vdd[inside], np.interp(ends, time, vdd)]) / 2
+        a = np.concatenate([cha[inside], np.interp(ends, time, cha)]) - half
+        b = np.concatenate([chb[inside], np.interp(ends, time, chb)]) - half
+        if a.min() > 0 and b.max() < 0:
+            states.append(1)
+        elif b.min() > 0 and a.max() < 0:
+            states.append(-1)
+        else:
+            states.append(0)
+    return states
+
+
+def alternates(states):
+    """1 if every phase 2 holds one state and each differs from the one before, else 0."""
+    steady = len(states) >= 2 and all(states)
+    return int(steady and all(one != two for one, two in zip(states, states[1:])))
+
+
+def chopper_alternates(log, record_path):
+    """Whether the transient's chopper alternated, from the schedule in the log and the record."""
+    sched = printed(log, ["sched_t0_s", "sched_tclk_s", "sched_nclk"])
+    states = phase2_states(read_table(record_path), sched["sched_t0_s"], sched["sched_tclk_s"],
+                           sched["sched_nclk"])
+    return alternates(states)
+
+
+def figures(log, table_path, temp_c, record_path):
+    """The bench's figures from its ngspice log, noise table and chopper record."""
     found = printed(log, ["op_check_mv", "c1p_pf", "c1n_pf"])
     if not found["op_check_mv"] <= OP_TOLERANCE_MV:
         raise BenchError(f"held op differs from the transient by {found['op_check_mv']:.1f} mV"
                          f" (over {OP_TOLERANCE_MV} mV)")
     c1_pf = min(found["c1p_pf"], found["c1n_pf"])
-    parts = estimate(table_path, c1_pf * 1e-12, temp_c)
+    both = estimate(table_path, c1_pf * 1e-12, temp_c)
+    chops = chopper_alternates(log, record_path)
+    parts = both["chopped"] if chops else both["unchopped"]
     return {
         "vin_uv": parts["total"],
+        "vin_unchopped_uv": both["unchopped"]["total"],
+        "chop_alternates": chops,
         "band_uv": parts["band"],
+        "band_unchopped_uv": both["unchopped"]["band"],
         "folded_uv": parts["folded"],
         "sampling_uv": parts["sampling"],
         "c1_pf": c1_pf,
@@ -342,14 +418,21 @@ def figures(log, table_path, temp_c):
     }
 
 
+def run(folder, header, netlist, temp_c):
+    """Writes and runs the deck in folder; the figures."""
+    folder = Path(folder)
+    plates, sides = find_c1(Path(netlist).read_text())
+    deck = write_deck(folder, header, netlist, plates, sides)
+    log = run_ngspice(deck)
+    return figures(log, folder / TABLE, temp_c, folder / CHOP_TABLE)
+
+
 def main():
     env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    plates, sides = find_c1(Path(env["SIGNOFF_NETLIST"]).read_text())
-    deck = write_deck(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], plates, sides)
-    log = run_ngspice(deck)
-    for name, value in figures(log, folder / TABLE, env["SIGNOFF_TEMP"]).items():
-        print(f"{name} = {value:.4f}")
+    found = run(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_TEMP"])
+    print(NOTE)
+    for name, value in found.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

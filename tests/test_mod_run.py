@@ -84,7 +84,8 @@ def test_merge_shifts_later_runs_and_keeps_each_up_to_its_state(tmp_path):
 
 def namespace():
     return mod_run.argparse.Namespace(x=-0.5, xt=1 / 11, tcm=-0.025, test=True, tsel=1,
-                                      tsel_first=0, tsel_at=9e-6, x_first=0.0, x_first_clocks=0)
+                                      tsel_first=0, tsel_at=9e-6, x_first=0.0, x_first_clocks=0,
+                                      chop=1)
 
 
 def test_restart_holds_state_and_keeps_the_clock_edges():

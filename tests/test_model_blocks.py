@@ -2,6 +2,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -138,3 +139,33 @@ def test_failed_simulation_raises(tmp_path):
     with pytest.raises(mb.BenchError, match="exited with 1"):
         mb.run_deck(tmp_path, "failing_bench", "tests/cases/failing_bench.sp", False, ["dc_gain_db"],
                     tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def fake_noise_run(folder, toggles_a_clock):
+    """Stands in for ngspice in the noise deck: a 1/f + white density and a chopper record that
+    toggles once a clock (or never), with the log's schedule and figures."""
+    t0, tclk, nclk = 2e-6, 1953.125e-9, 10
+    freq = np.geomspace(0.5, 1e8, 2000)
+    np.savetxt(folder / mb.noise_bench.TABLE, np.column_stack([freq, np.sqrt(1e-16 + 1e-9 / freq)]),
+               header="frequency onoise_spectrum", comments="")
+    time = np.arange(0, t0 + nclk * tclk - 500e-9, 1e-9)
+    state = np.ones_like(time)
+    for k in range(-1, nclk if toggles_a_clock else -1):
+        state = np.where(time >= t0 + k * tclk + 1390e-9, -state, state)
+    cha = 0.6 * (1 + state)
+    np.savetxt(folder / mb.noise_bench.CHOP_TABLE, np.column_stack([time, cha, 1.2 - cha, 1.2 + 0 * time]),
+               header="time v(cha) v(chb) v(vdd)", comments="")
+    return (f"sched_t0_s = {t0}\nsched_tclk_s = {tclk}\nsched_nclk = {nclk}\n"
+            "op_check_mv = 1.0\nc1p_pf = 2.0\nc1n_pf = 2.0\n")
+
+
+@pytest.mark.parametrize("toggles, chopped", [(True, True), (False, False)])
+def test_model_noise_is_the_chopped_estimate_only_when_the_chopper_alternates(tmp_path, monkeypatch,
+                                                                              toggles, chopped):
+    netlist = tmp_path / "int1.spice"
+    netlist.write_text(".subckt int1 vdd vss\nc1 tp bp 2p\nc2 tn bn 2p\n.ends\n")
+    monkeypatch.setattr(mb.noise_bench, "run_ngspice", lambda deck: fake_noise_run(tmp_path, toggles))
+    vin_uv = mb.noise_estimate(tmp_path, tmp_path / "header.spice", netlist, 27.0)
+    both = mb.noise_bench.estimate(tmp_path / mb.noise_bench.TABLE, 2e-12, 27.0)
+    assert vin_uv == both["chopped" if chopped else "unchopped"]["total"]
+    assert both["unchopped"]["total"] > 1.5 * both["chopped"]["total"]

@@ -108,7 +108,8 @@ def one_over_f_band(level, f_chop, f_start=0.5, f_stop=2e3):
     total = 0.0
     for k, weight in chop_weights().items():
         high = k * f_chop
-        total += weight * level * np.log((high + f_stop) * (high - f_start) / ((high - f_stop) * (high + f_start)))
+        ratio = (high + f_stop) * (high - f_start) / ((high - f_stop) * (high + f_start))
+        total += weight * level * np.log(ratio)
     return total
 
 

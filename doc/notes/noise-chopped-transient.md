@@ -1,0 +1,11 @@
+# noise bench: the chopped transient stopped on a small timestep
+
+Seen: with the chopper quads in OTA1 and the chopper running (chop = 1), the noise bench's clocked
+transient stopped at tt with "timestep too small" 432 ns into clock 4 (p2d and dp rising), so the
+levels for the holds were never measured. The chopper itself had alternated in every phase 2 up to
+there.
+
+Cause: the deck kept ngspice's default reltol (1e-3) with gear; the other int1 benches that run a
+clocked transient already use 1e-4.
+
+Fix: `reltol=1e-4` in the deck's options, as in those benches. The run takes about 20 s at tt.
