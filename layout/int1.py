@@ -1,6 +1,6 @@
 import os
 import re
-from itertools import combinations
+import sys
 
 import pya
 
@@ -12,11 +12,21 @@ ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # probed inner nets, labelled under their flattened schematic names
 PROBES = ["vgp", "vgn", "cmc", "xnet_tp", "xnet_tn", "xnet_bp", "xnet_bn"]
-# virtual-ground side: its own spine right of the rows, so that it crosses no clock line
-RIGHT = {"vgp", "vgn", "xnet_tp", "xnet_tn"}
+# virtual-ground side: the outermost trunks, so that no clock track crosses them
+OUTER = {"vgp", "vgn", "xnet_tp", "xnet_tn"}
+# mirror-symmetric about x = 0: the port pairs seed the twin of every net, the left half holds these
+TWIN_PORTS = [("outp", "outn"), ("inp", "inn"), ("tinp", "tinn"), ("vrefp", "vrefn")]
+LEFT = {"outp", "inp", "tinp", "vrefp", "vgp", "xnet_tp", "xnet_bp", "xota_d1n", "xota_e1n", "xota_ga",
+        "xota_za", "xota_s3n", "xnet_xcmfb_rbp", "xnet_xcmfb_rtp"}
+
+
+def fail(message):
+    sys.stderr.write(f"int1.py: {message}\n")
+    sys.exit(1)
 
 
 # netlist
@@ -25,7 +35,7 @@ def um(text):
     scale = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
     found = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text.strip().lower())
     if not found:
-        raise ValueError(f"cannot read the size {text}")
+        fail(f"cannot read the size {text}")
     return float(found[1]) * scale.get(found[2], 1e6)
 
 
@@ -52,7 +62,7 @@ def read_spice(path, subckts):
             plain = [w.lower() for w in words[1:] if "=" not in w]
             current["elements"].append({"name": head, "nodes": plain[:-1], "model": plain[-1], "values": values})
         elif current is not None:
-            raise ValueError(f"{path}: cannot draw the element {line}")
+            fail(f"{path}: cannot draw the element {line}")
     return subckts
 
 
@@ -66,7 +76,7 @@ def flatten(subckts, top):
             if element["model"] in subckts:
                 child = subckts[element["model"]]
                 walk(element["model"], path + "_", dict(zip(child["ports"], mapped)))
-            elif element["model"] in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"):
+            elif element["model"] in MOS + ("cap_cmim", "rppd"):
                 devices[path] = dict(element, nets=mapped, path=path)
             else:
                 undrawn.append(f"{path} ({element['model']})")
@@ -75,23 +85,82 @@ def flatten(subckts, top):
     return devices, undrawn
 
 
+def mirror_images(devices, ports):
+    """each net's twin and each device's mirror image, grown from the port pairs: two devices of one
+    kind are twins where every known net of the one meets the other's net's twin"""
+    twin = {port: port for port in ports}
+    for a, b in TWIN_PORTS:
+        twin[a], twin[b] = b, a
+    partner = {}
+
+    def orders(one):
+        nets = one["nets"]
+        return [nets, [nets[2], nets[1], nets[0], nets[3]]] if one["model"] in MOS else [nets]
+
+    def fits(mine, theirs):
+        return all((twin[a] == b) if a in twin else (b not in twin) for a, b in zip(mine, theirs))
+
+    changed = True
+    while changed:
+        changed = False
+        for name in sorted(devices):
+            one = devices[name]
+            if name in partner or all(twin.get(n, n) == n for n in one["nets"]):
+                continue
+            found = [(other, nets) for other in sorted(devices) if other != name and other not in partner
+                     and devices[other]["model"] == one["model"] and devices[other]["values"] == one["values"]
+                     for nets in orders(devices[other]) if fits(one["nets"], nets)]
+            if not found or any(nets != found[0][1] for _, nets in found):
+                continue
+            other, nets = found[0]
+            partner[name], partner[other] = other, name
+            for a, b in zip(one["nets"], nets):
+                twin[a], twin[b] = b, a
+            changed = True
+    for name in sorted(set(devices) - set(partner)):
+        for n in devices[name]["nets"]:
+            twin.setdefault(n, n)
+        if any(twin[n] != n for n in devices[name]["nets"]):
+            fail(f"{name} has no mirror image")
+    for n, m in twin.items():
+        if n != m and (n in LEFT) == (m in LEFT):
+            fail(f"the twins {n} and {m} are not one a side")
+    return twin, partner
+
+
 SUBCKTS = read_spice(os.path.join(ROOT, "blocks", "int1.sp"), {})
 DEVICES, UNDRAWN = flatten(SUBCKTS, "int1")
 PORTS = SUBCKTS["int1"]["ports"]
+TWIN, PARTNER = mirror_images(DEVICES, PORTS)
 placed = set()
+
+
+def side(n):
+    return 0 if TWIN.get(n, n) == n else (-1 if n in LEFT else 1)
 
 
 def take(name):
     if name not in DEVICES:
-        raise SystemExit(f"int1.py: the schematic has no device {name}")
+        fail(f"the schematic has no device {name}")
     if name in placed:
-        raise SystemExit(f"int1.py: {name} is drawn twice")
+        fail(f"{name} is drawn twice")
     placed.add(name)
     return DEVICES[name]
 
 
-def matching(pattern):
-    return sorted(name for name in DEVICES if re.fullmatch(pattern, name) and name not in placed)
+def matching(pattern, model=None):
+    return sorted(name for name in DEVICES if re.fullmatch(pattern, name) and name not in placed
+                  and model in (None, DEVICES[name]["model"]))
+
+
+def left_first(name):
+    """a device and its mirror image, the one with more nets of the left half first"""
+    other = PARTNER.get(name)
+    if other is None:
+        fail(f"{name} has no mirror image to draw")
+    # the first terminal counts double, so that of two crossing twins the left one drives a left net
+    score = lambda n: sum(side(net) * (2 if k == 0 else 1) for k, net in enumerate(DEVICES[n]["nets"]))
+    return (other, name) if score(other) < score(name) else (name, other)
 
 
 # drawing
@@ -110,13 +179,17 @@ def square(layer, x, y, half):
     box(layer, x - half, y - half, x + half, y + half)
 
 
-def pcell(name, params, x, y, rotation=0):
+def pcell_cell(name, params):
     key = (name, tuple(sorted(params.items())))
     if key not in cells:
         cells[key] = layout.create_cell(name, "SG13_dev", params)
         if cells[key] is None:
-            raise SystemExit(f"int1.py: the kit has no PCell {name}")
-    cell = cells[key]
+            fail(f"the kit has no PCell {name}")
+    return cells[key]
+
+
+def pcell(name, params, x, y, rotation=0):
+    cell = pcell_cell(name, params)
     trans = pya.DCplxTrans(1, rotation, False, x, y)
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return cell, trans
@@ -133,135 +206,12 @@ def label(layer, text, x, y):
     top.shapes(layout.layer(*TEXT[layer])).insert(pya.DText(text, x, y))
 
 
-# trunks: vertical Metal3, one a net, joined by each channel's tracks
-trunks = {}  # net: [x, ymin, ymax]
-LEFT_ORDER = []
+# tracks: horizontal, drawn at the end from their terminals to their net's trunks
+tracks = []  # (layer, net, xs, y, half, place)
 
 
-def trunk_at(net, y):
-    entry = trunks[net]
-    entry[1], entry[2] = min(entry[1], y), max(entry[2], y)
-    return entry[0]
-
-
-# track pitches: wide enough that the long parallel runs couple little
-GATE_PITCH, STRIP_PITCH, CHANNEL_PITCH = 1.0, 1.0, 2.0
-
-
-def apart(nets):
-    """track order: the n and p halves of a differential pair on opposite sides of the others"""
-    return sorted(nets, key=lambda n: (n.endswith("p"), not n.endswith("n"), n))
-
-
-class Row:
-    """Fingers on one line: a tap strip, gate tracks (Metal1) below, drain and source tracks (Metal2) above."""
-
-    GAP = 0.62
-
-    def __init__(self, kind, tap_net):
-        self.kind, self.tap_net, self.items, self.res = kind, tap_net, [], []
-
-    def finger(self, w, l, d, g, s):
-        self.items.append(("mos", w, l, d, g, s))
-
-    def device(self, name):
-        one = take(name)
-        d, g, s, _ = one["nets"]
-        ng = int(one["values"].get("ng", "1"))
-        for _ in range(ng):
-            self.finger(um(one["values"]["w"]) / ng, um(one["values"]["l"]), d, g, s)
-
-    def interleaved(self, a, b, dummy):
-        """two devices of equal fingers, alternating, common centroid, a dummy finger at each end"""
-        one, two = take(a), take(b)
-        n = int(one["values"].get("ng", "1"))
-        if int(two["values"].get("ng", "1")) != n or one["values"]["w"] != two["values"]["w"] or one["values"]["l"] != two["values"]["l"]:
-            raise SystemExit(f"int1.py: {a} and {b} differ, so they cannot be interleaved")
-        w, l = um(one["values"]["w"]) / n, um(one["values"]["l"])
-        self.finger(w, l, dummy, dummy, dummy)
-        for letter in centroid(n):
-            d, g, s, _ = (one if letter == "A" else two)["nets"]
-            self.finger(w, l, d, g, s)
-        self.finger(w, l, dummy, dummy, dummy)
-
-    def resistor(self, name, mirrored=False):
-        one = take(name)
-        a, b = one["nets"][:2]
-        self.items.append(("res", um(one["values"]["w"]), um(one["values"]["l"]), *((b, a) if mirrored else (a, b))))
-
-    def gate_nets(self):
-        return apart({item[4] for item in self.items if item[0] == "mos"})
-
-    def strip_nets(self):
-        nets = set()
-        for item in self.items:
-            nets |= {item[3], item[5]} if item[0] == "mos" else {item[3], item[4]}
-        return apart(nets)
-
-    def height(self):
-        tall = max((item[1] for item in self.items if item[0] == "mos"), default=1.0)
-        return 2.0 + GATE_PITCH * len(self.gate_nets()) + 0.8 + tall + 1.0 + STRIP_PITCH * len(self.strip_nets()) + 0.8
-
-    def draw(self, x0, y0):
-        gates, strips = self.gate_nets(), self.strip_nets()
-        gate_y = {net: y0 + 2.0 + GATE_PITCH * k for k, net in enumerate(gates)}
-        ya = y0 + 2.0 + GATE_PITCH * max(len(gates) - 1, 0) + 0.8
-        tall = max((item[1] for item in self.items if item[0] == "mos"), default=1.0)
-        strip_y = {net: ya + tall + 1.0 + STRIP_PITCH * k for k, net in enumerate(strips)}
-        reach = {net: [] for net in gates}
-        sreach = {net: [] for net in strips}
-        x = x0
-        for item in self.items:
-            if item[0] == "mos":
-                _, w, l, d, g, s = item
-                cell, trans = pcell("nmos" if self.kind == "n" else "pmos", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1}, x, ya)
-                metal = shapes_of(cell, trans, M1)
-                poly = shapes_of(cell, trans, POLY)
-                left, right = metal[0], metal[-1]
-                for (x1, _, x2, y2), net in ((left, s), (right, d)):
-                    xc, yt = (x1 + x2) / 2, strip_y[net]
-                    box(M1, x1, y2 - 0.1, x2, yt)
-                    box(M1, xc - 0.105, yt - 0.145, xc + 0.105, yt + 0.145)
-                    square(V1, xc, yt, 0.095)
-                    sreach[net].append(xc)
-                px1, py1, px2, _ = poly[0]
-                xc, yt = (px1 + px2) / 2, gate_y[g]
-                box(POLY, px1, py1 + 0.05, px2, yt)
-                square(POLY, xc, yt, 0.15)
-                square(CONT, xc, yt, 0.08)
-                reach[g].append(xc)
-                x = max(b[2] for b in shapes_of(cell, trans, ACTIV)) + self.GAP
-            else:
-                _, w, l, a, b = item
-                cell, trans = pcell("rppd", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x + l + 0.7, ya + 0.2, 90)
-                pins = shapes_of(cell, trans, (8, 2))
-                for (x1, y1, x2, y2), net in zip(pins, (a, b)):
-                    xc, yt = (x1 + x2) / 2, strip_y[net]
-                    box(M1, xc - 0.13, y1, xc + 0.13, yt)
-                    box(M1, xc - 0.13, yt - 0.145, xc + 0.13, yt + 0.145)
-                    square(V1, xc, yt, 0.095)
-                    sreach[net].append(xc)
-                x = x + l + 1.6 + self.GAP
-        right = x
-        # body: a tap strip along the row, and for pmos one well over it all
-        tap = "ptap1" if self.kind == "n" else "ntap1"
-        pcell(tap, {"w": f"{right - x0:.2f}u", "l": "1.0u"}, x0, y0)
-        if self.kind == "p":
-            box(NWELL, x0 - 0.5, y0 - 0.5, right + 0.5, ya + tall + 0.5)
-            box(PSD, x0, ya - 0.3, right - self.GAP, ya + tall + 0.3)
-        track(M1, self.tap_net, [x0 + 1.0], y0 + 0.5, 0.2)
-        for net, xs in reach.items():
-            track(M1, net, xs, gate_y[net], 0.13)
-        for net, xs in sreach.items():
-            track(M2, net, xs, strip_y[net], 0.12)
-        return right
-
-
-def track(layer, net, xs, y, half):
-    """a horizontal track from its terminals to the net's trunk, if it has one; drawn at the end"""
-    if net in trunks:
-        trunk_at(net, y)
-    tracks.append((layer, net, list(xs), y, half))
+def track(layer, net, xs, y, half, place):
+    tracks.append((layer, net, list(xs), y, half, place))
 
 
 def stack(x, y, level):
@@ -275,63 +225,229 @@ def stack(x, y, level):
         square(V3, x, y, 0.095)
 
 
-tracks = []
+# track pitches: wide enough that the long parallel runs couple little
+GATE_PITCH, STRIP_PITCH, CHANNEL_PITCH = 1.0, 1.0, 2.0
 
 
-def centroid(n):
-    """the order of 2n fingers of A and B: at most two alike in a row, centroids as close as the count allows"""
-    if n % 2 == 0:
-        half = ["A" if k % 2 == 0 else "B" for k in range(n)]
-        return half + half[::-1]
-    best = None
-    for chosen in combinations(range(2 * n), n):
-        order = ["B"] * (2 * n)
-        for k in chosen:
-            order[k] = "A"
-        if order[0] != "A" or "AAA" in "".join(order) or "BBB" in "".join(order):
+def order(nets):
+    """track order: the left half's nets, the shared ones, then the right half's in mirrored order"""
+    left = sorted(n for n in nets if side(n) < 0)
+    right = [TWIN[n] for n in reversed(left) if TWIN[n] in nets]
+    right += sorted(n for n in nets if side(n) > 0 and n not in right)
+    return left + sorted(n for n in nets if side(n) == 0) + right
+
+
+def mirrored(item):
+    if item[0] == "mos":
+        _, w, l, a, g, b = item
+        return ("mos", w, l, TWIN[b], TWIN[g], TWIN[a])
+    _, w, l, a, b = item
+    return ("res", w, l, TWIN[b], TWIN[a])
+
+
+def fingers(one):
+    if one["model"] == "rppd":
+        return [("res", um(one["values"]["w"]), um(one["values"]["l"]), *one["nets"][:2])]
+    d, g, s, _ = one["nets"]
+    ng = int(one["values"].get("ng", "1"))
+    return [("mos", um(one["values"]["w"]) / ng, um(one["values"]["l"]), s, g, d)] * ng
+
+
+def centroid(xs):
+    """the letters of an interleaved half at finger centres xs (left of the axis); the other half is
+    its mirror image, A for B, so A's centroid is sum(x of A) - sum(x of B) over n from the axis"""
+    n, best = len(xs), None
+    for code in range(2 ** n):
+        letters = "".join("A" if code >> k & 1 else "B" for k in range(n))
+        if "AAA" in letters or "BBB" in letters:
             continue
-        offset = abs(sum(chosen) - sum(set(range(2 * n)) - set(chosen)))
-        runs = sum(order[k] == order[k + 1] for k in range(2 * n - 1))
-        score = (offset, runs)
-        if best is None or score < best[0]:
-            best = (score, order)
-    return best[1]
+        offset = abs(sum(x if c == "A" else -x for x, c in zip(xs, letters))) / n
+        runs = sum(letters[k] == letters[k + 1] for k in range(n - 1))
+        score = (round(offset, 2), runs, letters)
+        if best is None or score < best:
+            best = score
+    return best[2], best[0]
 
 
-# rows, top down: switches (nmos, pmos), input pair, ota pmos, ota nmos
+class Row:
+    """Fingers on one line, mirror-symmetric about x = 0: a tap strip, gate tracks (Metal1) below,
+    drain and source tracks (Metal2) above. half holds the left half, outer to inner."""
+
+    GAP = 0.62
+
+    def __init__(self, kind, tap_net):
+        self.kind, self.tap_net, self.half, self.centre, self.groups = kind, tap_net, [], [], []
+        self.resolved = None
+
+    def twins(self, names):
+        """devices with their mirror images; those that cross the axis (a net of each half) innermost"""
+        pairs = []
+        for name in names:
+            if name in placed:
+                continue
+            a, b = left_first(name)
+            take(a), take(b)
+            crossing = any(side(n) > 0 for n in DEVICES[a]["nets"])
+            pairs.append((crossing, a))
+        for _, a in sorted(pairs):
+            self.half.extend(fingers(DEVICES[a]))
+
+    def interleaved(self, a, b):
+        """twin devices interleaved in each half, common centroid, a dummy finger at each end of a half"""
+        one, two = take(a), take(b)
+        if PARTNER.get(a) != b:
+            fail(f"{a} and {b} are not mirror images, so they cannot be interleaved")
+        n = int(one["values"].get("ng", "1"))
+        w, l = um(one["values"]["w"]) / n, um(one["values"]["l"])
+        dummy = ("mos", w, l, self.tap_net, self.tap_net, self.tap_net)
+        self.half.append(dummy)
+        self.half.extend(("il", len(self.groups), k, w, l) for k in range(n))
+        self.half.append(dummy)
+        self.groups.append((fingers(one)[0], fingers(two)[0], a, b))
+
+    def single(self, name):
+        one = take(name)
+        if any(side(n) for n in one["nets"]):
+            fail(f"{name} is not its own mirror image, so it cannot sit on the axis")
+        self.centre.extend(fingers(one))
+
+    def measure(self, item):
+        """(cell, rotation, left edge, width) of an item's body"""
+        if item[0] == "il":
+            item = ("mos", item[3], item[4])
+        if item[0] == "res":
+            cell = pcell_cell("rppd", {"w": f"{item[1]:.3f}u", "l": f"{item[2]:.3f}u"})
+            bb = pya.DCplxTrans(1, 90, False, 0, 0) * cell.dbbox()
+            return cell, 90, bb.left - 0.2, bb.width() + 0.4
+        cell = pcell_cell("nmos" if self.kind == "n" else "pmos", {"w": f"{item[1]:.3f}u", "l": f"{item[2]:.3f}u", "ng": 1})
+        bb = pya.DBox()
+        for s in cell.shapes(layout.layer(*ACTIV)).each():
+            bb += s.dbbox()
+        return cell, 0, bb.left, bb.width()
+
+    def resolve(self):
+        """the whole row, left to right, with each interleaved half's letters chosen on its places"""
+        if self.resolved:
+            return self.resolved
+        widths = [self.measure(item)[3] for item in self.half + self.centre]
+        widths += widths[:len(self.half)][::-1]
+        total = sum(widths) + self.GAP * (len(widths) - 1)
+        xs, x = [], -total / 2
+        for w in widths:
+            xs.append(x + w / 2)
+            x += w + self.GAP
+        for index, (a, b, name_a, name_b) in enumerate(self.groups):
+            places = [k for k, item in enumerate(self.half) if item[0] == "il" and item[1] == index]
+            letters, offset = centroid([xs[k] for k in places])
+            print(f"int1.py: {name_a}/{name_b} half {letters}, centroids {offset:.2f} um off the axis")
+            for k, letter in zip(places, letters):
+                self.half[k] = a if letter == "A" else b
+        items = self.half + self.centre + [mirrored(item) for item in self.half[::-1]]
+        self.resolved = items, total
+        return self.resolved
+
+    def nets(self):
+        items = self.resolve()[0]
+        gates = order({item[4] for item in items if item[0] == "mos"})
+        strips = set()
+        for item in items:
+            strips |= {item[3], item[5]} if item[0] == "mos" else {item[3], item[4]}
+        return gates, order(strips)
+
+    def height(self):
+        gates, strips = self.nets()
+        tall = max((item[1] for item in self.half + self.centre if item[0] == "mos"), default=1.0)
+        return 2.0 + GATE_PITCH * len(gates) + 0.8 + tall + 1.0 + STRIP_PITCH * len(strips) + 0.8
+
+    def draw(self, y0, place):
+        items, total = self.resolve()
+        gates, strips = self.nets()
+        gate_y = {net: y0 + 2.0 + GATE_PITCH * k for k, net in enumerate(gates)}
+        ya = y0 + 2.0 + GATE_PITCH * max(len(gates) - 1, 0) + 0.8
+        tall = max((item[1] for item in items if item[0] == "mos"), default=1.0)
+        strip_y = {net: ya + tall + 1.0 + STRIP_PITCH * k for k, net in enumerate(strips)}
+        reach = {net: [] for net in gates}
+        sreach = {net: [] for net in strips}
+        x = -total / 2
+        for item in items:
+            cell, rotation, edge, width = self.measure(item)
+            if item[0] == "mos":
+                _, w, l, a, g, b = item
+                cell, trans = pcell("nmos" if self.kind == "n" else "pmos", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": 1}, x - edge, ya)
+                metal = shapes_of(cell, trans, M1)
+                poly = shapes_of(cell, trans, POLY)
+                for (x1, _, x2, y2), net in ((metal[0], a), (metal[-1], b)):
+                    xc, yt = (x1 + x2) / 2, strip_y[net]
+                    box(M1, x1, y2 - 0.1, x2, yt)
+                    box(M1, xc - 0.105, yt - 0.145, xc + 0.105, yt + 0.145)
+                    square(V1, xc, yt, 0.095)
+                    sreach[net].append(xc)
+                px1, py1, px2, _ = poly[0]
+                xc, yt = (px1 + px2) / 2, gate_y[g]
+                box(POLY, px1, py1 + 0.05, px2, yt)
+                square(POLY, xc, yt, 0.15)
+                square(CONT, xc, yt, 0.08)
+                reach[g].append(xc)
+            else:
+                _, w, l, a, b = item
+                cell, trans = pcell("rppd", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x - edge, ya + 0.2, rotation)
+                pins = shapes_of(cell, trans, (8, 2))
+                for (x1, y1, x2, y2), net in zip(pins, (a, b)):
+                    xc, yt = (x1 + x2) / 2, strip_y[net]
+                    box(M1, xc - 0.13, y1, xc + 0.13, yt)
+                    box(M1, xc - 0.13, yt - 0.145, xc + 0.13, yt + 0.145)
+                    square(V1, xc, yt, 0.095)
+                    sreach[net].append(xc)
+            x += width + self.GAP
+        edge = total / 2 + self.GAP / 2
+        # body: a tap strip along the row, and for pmos one well over it all
+        tap = "ptap1" if self.kind == "n" else "ntap1"
+        pcell(tap, {"w": f"{2 * edge:.2f}u", "l": "1.0u"}, -edge, y0)
+        if self.kind == "p":
+            box(NWELL, -edge - 0.5, y0 - 0.5, edge + 0.5, ya + tall + 0.5)
+            box(PSD, -total / 2, ya - 0.3, total / 2, ya + tall + 0.3)
+        track(M1, self.tap_net, [-edge + 1.0, edge - 1.0], y0 + 0.5, 0.2, (place, "t"))
+        for net, xs in reach.items():
+            track(M1, net, xs, gate_y[net], 0.13, (place, "g"))
+        for net, xs in sreach.items():
+            track(M2, net, xs, strip_y[net], 0.12, (place, "s"))
+        return edge + 0.5
+
+
+# rows, bottom up: ota nmos, ota pmos, input pair, input chopper, switches (pmos, nmos)
 
 ota, net, cmfb = "xota_", "xnet_", "xnet_xcmfb_"
-# first-stage outputs (d1n, d1p) and outputs nearest the spine, bias devices beyond
+# loads and cascodes outermost, then the second stage and the output chopper by the d1 nets
 n_ota = Row("n", "vss")
-for name in ("xm6a", "xm6b"):
-    n_ota.device(ota + name)
-n_ota.resistor(ota + "xrza")
-n_ota.resistor(ota + "xrzb", mirrored=True)
-n_ota.interleaved(ota + "xm4a", ota + "xm4b", "vss")
-for name in ("xm8", "xm13", "xm16", "xm11", "xm14"):
-    n_ota.device(ota + name)
-n_ota.interleaved(ota + "xm3a", ota + "xm3b", "vss")
+n_ota.interleaved(ota + "xm3a", ota + "xm3b")
+n_ota.interleaved(ota + "xm4a", ota + "xm4b")
+n_ota.twins([ota + "xrza", ota + "xm6a"])
+n_ota.twins(matching(ota + r"xmco\w+", "sg13_lv_nmos"))
+for name in matching(ota + r"xm\w+", "sg13_lv_nmos"):
+    if name not in PARTNER:
+        n_ota.single(name)
 
 p_ota = Row("p", "vdd")
-for name in ("xm9a", "xm9b"):
-    p_ota.device(ota + name)
-p_ota.interleaved(ota + "xm7a", ota + "xm7b", "vdd")
-for name in ("xm9", "xm0", "xm10", "xm15", "xm12", "xm1"):
-    p_ota.device(ota + name)
+p_ota.interleaved(ota + "xm7a", ota + "xm7b")
+p_ota.twins([ota + "xm9a"])
+p_ota.twins(matching(ota + r"xmco\w+", "sg13_lv_pmos"))
+for name in matching(ota + r"xm\w+", "sg13_lv_pmos"):
+    if name not in PARTNER:
+        p_ota.single(name)
 
 pair = Row("p", ota + "tail")
-pair.interleaved(ota + "xm2a", ota + "xm2b", ota + "tail")
+pair.interleaved(ota + "xm2a", ota + "xm2b")
+
+# input chopper beside the pair
+chop = Row("n", "vss")
+chop.twins(matching(ota + r"xmci\w+"))
 
 p_sw = Row("p", "vdd")
+p_sw.twins(matching(net + r"\w+", "sg13_lv_pmos"))
 n_sw = Row("n", "vss")
-for name in matching(cmfb + r"xm\d+[np]?"):
-    (p_sw if DEVICES[name]["model"] == "sg13_lv_pmos" else n_sw).device(name)
-for name in matching(net + r"xm[sd]\w+"):
-    (p_sw if DEVICES[name]["model"] == "sg13_lv_pmos" else n_sw).device(name)
-for name in matching(net + r"xmt\w+"):
-    n_sw.device(name)
+n_sw.twins(matching(net + r"\w+", "sg13_lv_nmos"))
 
-rows = [n_ota, p_ota, pair, p_sw, n_sw]
+rows = [n_ota, p_ota, pair, chop, p_sw, n_sw]
 
 # capacitors: the common-centroid array, the miller and cmfb capacitors, on one channel of Metal4 tracks
 
@@ -339,67 +455,53 @@ UNIT = 18.2
 PX, PY = UNIT + 1.2 + 10.5, 24.0
 groups = {"P": matching(net + r"xc2p\d+"), "N": matching(net + r"xc2n\d+"),
           "p": matching(net + r"xc1p\d+"), "n": matching(net + r"xc1n\d+")}
-# columns of the core, bottom row first; each group point-symmetric about the centre
+SWAP = {"P": "N", "N": "P", "p": "n", "n": "p"}
+# columns of the core, bottom row first; each group point-symmetric about the centre, and each
+# column the mirror image of its opposite with the sides swapped
 CORE = [["P", "N", "P", "N"], ["p", "n", "p", "n"], ["N", "P", "N", "P"],
         ["P", "N", "P", "N"], ["n", "p", "n", "p"], ["N", "P", "N", "P"]]
-# the group whose risers run left of each column; the right half mirrors the left
-LEFT_GROUP = ["P", "p", "P", "N", "n", "N"]
+# the group whose risers run left of each column: the left half's, so that the right column mirrors it
+LEFT_GROUP = ["P", "p", "P", "P", "p", "P"]
+for c, column in enumerate(CORE):
+    if [SWAP[g] for g in column] != CORE[len(CORE) - 1 - c]:
+        fail(f"column {c} of the array is not the mirror image of its opposite")
 counts = {g: sum(col.count(g) for col in CORE) for g in groups}
 for g, names in groups.items():
     if len(names) != counts[g]:
-        raise SystemExit(f"int1.py: the array holds {counts[g]} units of group {g}, the schematic {len(names)}")
+        fail(f"the array holds {counts[g]} units of group {g}, the schematic {len(names)}")
     for name in names:
         if um(DEVICES[name]["values"]["w"]) != UNIT or um(DEVICES[name]["values"]["l"]) != UNIT:
-            raise SystemExit(f"int1.py: {name} is not an {UNIT} um unit")
+            fail(f"{name} is not an {UNIT} um unit")
         take(name)
 plates = {g: DEVICES[groups[g][0]]["nets"] for g in groups}
+for g in "Pp":
+    if [TWIN[n] for n in plates[g]] != plates[SWAP[g]] or side(plates[g][0]) >= 0:
+        fail(f"the array's group {g} is not the left twin of group {SWAP[g]}")
 
-# in pairs a side, the second mirrored
-singles = [ota + "xcca", ota + "xccb", cmfb + "xcsp", cmfb + "xcsn", cmfb + "xcrp", cmfb + "xcrn"]
+# beside the array, nearest first, each with its mirror image on the other side
+singles = [left_first(name) for name in (ota + "xcca", cmfb + "xcsp", cmfb + "xcrp")]
+for pair_ in singles:
+    for name in pair_:
+        take(name)
 
-rest = sorted(set(DEVICES) - placed - set(singles))
+rest = sorted(set(DEVICES) - placed)
 if rest:
-    raise SystemExit(f"int1.py: the plan does not draw {', '.join(rest)}")
+    fail(f"the plan does not draw {', '.join(rest)}")
 
-# every net that two places join gets a trunk
-uses = {}
-for index, row in enumerate(rows):
-    for n in row.gate_nets():
-        uses.setdefault(n, set()).add((index, "g"))
-    for n in row.strip_nets():
-        uses.setdefault(n, set()).add((index, "s"))
-    uses.setdefault(row.tap_net, set()).add((index, "t"))
-cap_nets = set()
-for name in singles:
-    cap_nets |= set(DEVICES[name]["nets"])
-for g in groups:
-    cap_nets |= set(plates[g])
-cap_nets.add("vss")
-for n in cap_nets:
-    uses.setdefault(n, set()).add(("caps", "c"))
-left = [n for n in apart(uses) if len(uses[n]) > 1 and n not in RIGHT]
-right_nets = [n for n in apart(uses) if len(uses[n]) > 1 and n in RIGHT]
-
-SPINE = 1.4
-for k, n in enumerate(left):
-    trunks[n] = [-SPINE * (k + 1), 1e9, -1e9]
-
-x_rows = 2.0
-ylevels = []
 y = 0.0
-for row in rows:
-    ylevels.append(y)
+edges = []
+for index, row in enumerate(rows):
+    edges.append(row.draw(y, index))
     y += row.height()
 y_caps = y + 2.0
 
-for n in right_nets:
-    trunks[n] = [None, 1e9, -1e9]
-
-rights = [row.draw(x_rows, y0) for row, y0 in zip(rows, ylevels)]
-
-
-# cap channel
-chan_nets = apart(cap_nets)
+cap_nets = {"vss"}
+for pair_ in singles:
+    for name in pair_:
+        cap_nets |= set(DEVICES[name]["nets"][:2])
+for g in groups:
+    cap_nets |= set(plates[g])
+chan_nets = order(cap_nets)
 chan_y = {n: y_caps + 1.0 + CHANNEL_PITCH * k for k, n in enumerate(chan_nets)}
 cap_base = y_caps + 1.0 + CHANNEL_PITCH * len(chan_nets) + 2.0
 creach = {n: [] for n in chan_nets}
@@ -422,9 +524,9 @@ def m5_riser(x, y_from, n):
     creach[n].append(x)
 
 
-# array: 6 x 4 core in a ring of dummies, all plates of the dummies on vss
+# array: 6 x 4 core in a ring of dummies, all plates of the dummies on vss, centred on the axis
 cols, nrows = len(CORE) + 2, len(CORE[0]) + 2
-ax, ay = x_rows + 4.0, cap_base + 4.5
+ax, ay = -((cols - 1) * PX + UNIT) / 2, cap_base + 4.5
 ring = []
 for c in range(cols):
     for r in range(nrows):
@@ -462,58 +564,73 @@ for c in range(1, cols - 1):
     tm1_riser(ux + UNIT + 0.6 + 2.0, highest[rg] + 11.0, plates[rg][0])
     m5_riser(ux + UNIT + 0.6 + 4.25, highest[rg] + 6.0, plates[rg][1])
 
-# dummy ring: Metal4 under every dummy, and one Metal5 riser to the vss track
+# dummy ring: Metal4 under every dummy, and a Metal5 riser a side to the vss track
 x1, y1 = ax + UNIT / 2 - 1.0, ay + UNIT / 2 - 1.0
 x2, y2 = ax + (cols - 1) * PX + UNIT / 2 + 1.0, ay + (nrows - 1) * PY + UNIT / 2 + 1.0
 for bar in ((x1, y1, x2, y1 + 2.0), (x1, y2 - 2.0, x2, y2), (x1, y1, x1 + 2.0, y2), (x2 - 2.0, y1, x2, y2)):
     box(M4, *bar)
-m5_riser(ax + UNIT / 2 - 6.0, ay - 3.6, "vss")
-box(M5, ax + UNIT / 2 - 6.6, ay - 3.6, ax + 4.0, ay - 2.0)
+for mirror in (1, -1):
+    m5_riser(mirror * (ax + UNIT / 2 - 6.0), ay - 3.6, "vss")
+    box(M5, mirror * (ax + UNIT / 2 - 6.6), ay - 3.6, mirror * (ax + 4.0), ay - 2.0)
 
-array_right = ax + cols * PX
-
-# the right spine: beyond the array and the rows that its trunks pass (switches and pair)
-x_right = max(array_right, *rights[2:]) + 2.0
-for k, n in enumerate(right_nets):
-    trunks[n][0] = x_right + SPINE * k
-
-# miller and cmfb capacitors, beyond the right spine
-x = x_right + SPINE * len(right_nets) + 4.0
-for k, name in enumerate(singles):
-    one = take(name)
-    side = um(one["values"]["w"])
-    top_net, bottom_net = one["nets"][:2]
-    pcell("cmim", {"w": one["values"]["w"], "l": one["values"]["l"]}, x + 0.6, cap_base + 0.6)
-    near, far = x + 0.6 + 1.6, x + 0.6 + side - 1.2
-    if k % 2:
-        near, far = x + 0.6 + side - 1.6, x + 0.6 + 1.2
-    tm1_riser(near, cap_base + 0.6 + 1.5, top_net)
-    m5_riser(far, cap_base + 0.1, bottom_net)
-    x += side + 1.2 + 4.0
-
+# miller and cmfb capacitors beside the array, the left twin left, its mirror image right
+x = ax - 0.6 - 3.5 - 1.5 - 4.0
+for a, b in singles:
+    one = DEVICES[a]
+    size = um(one["values"]["w"])
+    x -= size + 1.2
+    for mirror, name in ((1, a), (-1, b)):
+        top_net, bottom_net = DEVICES[name]["nets"][:2]
+        left = x if mirror == 1 else -x - size - 1.2
+        pcell("cmim", {"w": one["values"]["w"], "l": one["values"]["l"]}, left + 0.6, cap_base + 0.6)
+        near, far = mirror * (x + 0.6 + 1.6), mirror * (x + 0.6 + size - 1.2)
+        tm1_riser(near, cap_base + 0.6 + 1.5, top_net)
+        m5_riser(far, cap_base + 0.1, bottom_net)
+    x -= 4.0
 
 for n in chan_nets:
     if creach[n]:
-        track(M4, n, creach[n], chan_y[n], 0.2)
-for layer, n, xs, yt, half in tracks:
-    ends = list(xs)
-    if n in trunks:
-        ends.append(trunks[n][0])
-        stack(trunks[n][0], yt, {M1: 1, M2: 2, M4: 4}[layer])
-    box(layer, min(ends) - 0.3, yt - half, max(ends) + 0.3, yt + half)
-for n, (tx, ya_, yb) in trunks.items():
-    if yb >= ya_:
-        box(M3, tx - 0.15, ya_ - 0.3, tx + 0.15, yb + 0.3)
+        track(M4, n, creach[n], chan_y[n], 0.2, ("caps", "c"))
 
-# labels: ports and probed nets, on their trunk or their first track
+# trunks: vertical Metal3 on two mirrored spines beyond the rows, one a net that two places join;
+# a net of one half on its own side, a shared net on both
+uses = {}
+for _, n, _, _, _, where in tracks:
+    uses.setdefault(n, set()).add(where)
+keys = sorted({n if side(n) <= 0 else TWIN[n] for n in uses if len(uses[n]) > 1}, key=lambda n: (n in OUTER or TWIN[n] in OUTER, n))
+SPINE = 1.4
+spine = max(edges) + 1.0
+trunks = {}  # net: [[x, ymin, ymax], ...]
+for k, n in enumerate(keys):
+    offset = spine + SPINE * (k + 1)
+    if side(n) == 0:
+        trunks[n] = [[-offset, 1e9, -1e9], [offset, 1e9, -1e9]]
+    else:
+        trunks[n] = [[-offset, 1e9, -1e9]]
+        trunks[TWIN[n]] = [[offset, 1e9, -1e9]]
+
+for layer, n, xs, yt, half, _ in tracks:
+    ends = list(xs)
+    for trunk in trunks.get(n, []):
+        ends.append(trunk[0])
+        trunk[1], trunk[2] = min(trunk[1], yt), max(trunk[2], yt)
+        stack(trunk[0], yt, {M1: 1, M2: 2, M4: 4}[layer])
+    box(layer, min(ends) - 0.3, yt - half, max(ends) + 0.3, yt + half)
+for n, entries in trunks.items():
+    for tx, ya_, yb in entries:
+        if yb >= ya_:
+            box(M3, tx - 0.15, ya_ - 0.3, tx + 0.15, yb + 0.3)
+
+# labels: ports and probed nets, on their (left) trunk or their first track
 for n in PORTS + PROBES:
-    if n in trunks and trunks[n][2] >= trunks[n][1]:
-        label(M3, n, trunks[n][0], (trunks[n][1] + trunks[n][2]) / 2)
+    if n in trunks and trunks[n][0][2] >= trunks[n][0][1]:
+        tx, ya_, yb = trunks[n][0]
+        label(M3, n, tx, (ya_ + yb) / 2)
     else:
         found = [t for t in tracks if t[1] == n]
         if not found:
-            raise SystemExit(f"int1.py: the net {n} is drawn nowhere")
-        layer, _, xs, yt, _ = found[0]
+            fail(f"the net {n} is drawn nowhere")
+        layer, _, xs, yt, _, _ = found[0]
         label(layer, n, min(xs), yt)
 
 if UNDRAWN:
