@@ -177,7 +177,9 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
 
 # the netlist that the models configuration simulates: Magic's extraction of the drawn int1 with
-# its one-finger devices joined as in the schematic (layout/merge_fingers.py)
+# its one-finger devices joined as in the schematic (layout/merge_fingers.py); then each differential
+# pair's extracted capacitance, twin against twin (layout/twin_caps.py)
 netlist: layout
 	$(SIGNOFF) extract signoff/int1.toml int1
 	$(PYTHON) layout/merge_fingers.py build/extracted/int1.spice build/netlists/int1.spice
+	$(PYTHON) layout/twin_caps.py build/extracted/int1.spice

@@ -210,8 +210,8 @@ def label(layer, text, x, y):
 tracks = []  # (layer, net, xs, y, half, place)
 
 
-def track(layer, net, xs, y, half, place):
-    tracks.append((layer, net, list(xs), y, half, place))
+def track(layer, net, xs, y, half, place, sides=(-1, 1)):
+    tracks.append((layer, net, list(xs), y, half, place, sides))
 
 
 def stack(x, y, level):
@@ -346,30 +346,37 @@ class Row:
         self.resolved = items, total
         return self.resolved
 
+    def terminals(self):
+        """{net: sides} of the gates and of the drains and sources: -1 left half, 0 axis, 1 right half"""
+        items, _ = self.resolve()
+        halves = [-1] * len(self.half) + [0] * len(self.centre) + [1] * len(self.half)
+        gates, strips = {}, {}
+        for item, where in zip(items, halves):
+            if item[0] == "mos":
+                gates.setdefault(item[4], set()).add(where)
+            for n in (item[3], item[5]) if item[0] == "mos" else (item[3], item[4]):
+                strips.setdefault(n, set()).add(where)
+        return gates, strips
+
     def nets(self):
-        items = self.resolve()[0]
-        gates = order({item[4] for item in items if item[0] == "mos"})
-        strips = set()
-        for item in items:
-            strips |= {item[3], item[5]} if item[0] == "mos" else {item[3], item[4]}
-        return gates, order(strips)
+        return tuple(slots(terms) for terms in self.terminals())
 
     def height(self):
         gates, strips = self.nets()
         tall = max((item[1] for item in self.half + self.centre if item[0] == "mos"), default=1.0)
-        return 2.0 + GATE_PITCH * len(gates) + 0.8 + tall + 1.0 + STRIP_PITCH * len(strips) + 0.8
+        return 2.0 + GATE_PITCH * len(gates[0]) + 0.8 + tall + 1.0 + STRIP_PITCH * len(strips[0]) + 0.8
 
     def draw(self, y0, place):
         items, total = self.resolve()
-        gates, strips = self.nets()
-        gate_y = {net: y0 + 2.0 + GATE_PITCH * k for k, net in enumerate(gates)}
+        (gates, gate_cross), (strips, strip_cross) = self.nets()
+        gate_y = levels(gates, y0 + 2.0, GATE_PITCH)
         ya = y0 + 2.0 + GATE_PITCH * max(len(gates) - 1, 0) + 0.8
         tall = max((item[1] for item in items if item[0] == "mos"), default=1.0)
-        strip_y = {net: ya + tall + 1.0 + STRIP_PITCH * k for k, net in enumerate(strips)}
-        reach = {net: [] for net in gates}
-        sreach = {net: [] for net in strips}
+        strip_y = levels(strips, ya + tall + 1.0, STRIP_PITCH)
+        halves = [-1] * len(self.half) + [0] * len(self.centre) + [1] * len(self.half)
+        reach, sreach = {}, {}
         x = -total / 2
-        for item in items:
+        for item, where in zip(items, halves):
             cell, rotation, edge, width = self.measure(item)
             if item[0] == "mos":
                 _, w, l, a, g, b = item
@@ -377,27 +384,27 @@ class Row:
                 metal = shapes_of(cell, trans, M1)
                 poly = shapes_of(cell, trans, POLY)
                 for (x1, _, x2, y2), net in ((metal[0], a), (metal[-1], b)):
-                    xc, yt = (x1 + x2) / 2, strip_y[net]
+                    xc, yt = (x1 + x2) / 2, strip_y[net, where]
                     box(M1, x1, y2 - 0.1, x2, yt)
                     box(M1, xc - 0.105, yt - 0.145, xc + 0.105, yt + 0.145)
                     square(V1, xc, yt, 0.095)
-                    sreach[net].append(xc)
+                    sreach.setdefault((net, yt), []).append(xc)
                 px1, py1, px2, _ = poly[0]
-                xc, yt = (px1 + px2) / 2, gate_y[g]
+                xc, yt = (px1 + px2) / 2, gate_y[g, where]
                 box(POLY, px1, py1 + 0.05, px2, yt)
                 square(POLY, xc, yt, 0.15)
                 square(CONT, xc, yt, 0.08)
-                reach[g].append(xc)
+                reach.setdefault((g, yt), []).append(xc)
             else:
                 _, w, l, a, b = item
                 cell, trans = pcell("rppd", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x - edge, ya + 0.2, rotation)
                 pins = shapes_of(cell, trans, (8, 2))
                 for (x1, y1, x2, y2), net in zip(pins, (a, b)):
-                    xc, yt = (x1 + x2) / 2, strip_y[net]
+                    xc, yt = (x1 + x2) / 2, strip_y[net, where]
                     box(M1, xc - 0.13, y1, xc + 0.13, yt)
                     box(M1, xc - 0.13, yt - 0.145, xc + 0.13, yt + 0.145)
                     square(V1, xc, yt, 0.095)
-                    sreach[net].append(xc)
+                    sreach.setdefault((net, yt), []).append(xc)
             x += width + self.GAP
         edge = total / 2 + self.GAP / 2
         # body: a tap strip along the row, and for pmos one well over it all
@@ -407,11 +414,66 @@ class Row:
             box(NWELL, -edge - 0.5, y0 - 0.5, edge + 0.5, ya + tall + 0.5)
             box(PSD, -total / 2, ya - 0.3, total / 2, ya + tall + 0.3)
         track(M1, self.tap_net, [-edge + 1.0, edge - 1.0], y0 + 0.5, 0.2, (place, "t"))
-        for net, xs in reach.items():
-            track(M1, net, xs, gate_y[net], 0.13, (place, "g"))
-        for net, xs in sreach.items():
-            track(M2, net, xs, strip_y[net], 0.12, (place, "s"))
+        cross_over(M1, 0.13, gate_cross, gate_y, reach, (place, "g"))
+        cross_over(M2, 0.12, strip_cross, strip_y, sreach, (place, "s"))
         return edge + 0.5
+
+
+def slots(terms):
+    """track order of a row's nets, mirror-symmetric: a twin pair with terminals in both halves takes
+    two tracks, low and high, the left twin low on the left and high on the right, its mirror image
+    the reverse, so that each sees what the other sees; a pair kept each in its half shares one track"""
+    nets = set(terms)
+    cross = sorted(n for n in nets if side(n) < 0 and (1 in terms[n] or -1 in terms.get(TWIN[n], ())))
+    flat = sorted(n for n in nets if side(n) < 0 and n not in cross)
+    lone = sorted(n for n in nets if side(n) > 0 and TWIN[n] not in nets)
+    shared = sorted(n for n in nets if side(n) == 0)
+    order = [("lo", n) for n in cross] + [("pair", n) for n in flat] + [("one", n) for n in lone + shared]
+    return order + [("hi", n) for n in reversed(cross)], cross
+
+
+def levels(order, base, pitch):
+    """{(net, half): y} for the slots"""
+    y = {}
+    for k, (kind, n) in enumerate(order):
+        at = base + pitch * k
+        if kind == "lo":
+            y[n, -1] = y[TWIN[n], 1] = at
+        elif kind == "hi":
+            y[n, 1] = y[TWIN[n], -1] = at
+        else:
+            for where in (-1, 0, 1):
+                y[n, where] = y[TWIN[n], where] = at
+    return y
+
+
+# a crossover's via stacks and jog layers, by the track's layer: the left twin's, then its mirror image's
+JOGS = {M1: ([V1], M2, 0.2, [V1, V2], M3, 0.15), M2: ([V2], M3, 0.15, [V2, V3], M4, 0.2)}
+PADS = {V1: M2, V2: M3}
+
+
+def cross_over(layer, half, cross, y, reach, place):
+    """tracks of a row; each crossing pair's two halves joined on the axis, the left twin by a jog one
+    layer up, its mirror image two up, the outer pairs' jogs around the inner ones"""
+    for k, n in enumerate(cross):
+        c = 1.2 + 1.6 * (len(cross) - 1 - k)
+        for twin_, x_in, vias, jog, width in ((n, c) + JOGS[layer][:3], (TWIN[n], c + 0.7) + JOGS[layer][3:]):
+            yl, yr = y[twin_, -1], y[twin_, 1]
+            ym = min(yl, yr)
+            left = reach.pop((twin_, yl), [])
+            right = reach.pop((twin_, yr), [])
+            track(layer, twin_, left + [-x_in], yl, half, place, sides=(-1,))
+            track(layer, twin_, right + [x_in], yr, half, place, sides=(1,))
+            for xv, yv in ((-x_in, yl), (x_in, yr)):
+                for via in vias:
+                    square(via, xv, yv, 0.095)
+                    if via in PADS and via is not vias[-1]:
+                        square(PADS[via], xv, yv, 0.2)
+            box(jog, -x_in - width, min(yl, ym) - width, -x_in + width, max(yl, ym) + width)
+            box(jog, -x_in - width, ym - width, x_in + width, ym + width)
+            box(jog, x_in - width, min(yr, ym) - width, x_in + width, max(yr, ym) + width)
+    for (n, yt), xs in reach.items():
+        track(layer, n, xs, yt, half, place)
 
 
 # rows, bottom up: ota nmos, ota pmos, input pair, input chopper, switches (pmos, nmos)
@@ -595,7 +657,7 @@ for n in chan_nets:
 # trunks: vertical Metal3 on two mirrored spines beyond the rows, one a net that two places join;
 # a net of one half on its own side, a shared net on both
 uses = {}
-for _, n, _, _, _, where in tracks:
+for _, n, _, _, _, where, _ in tracks:
     uses.setdefault(n, set()).add(where)
 keys = sorted({n if side(n) <= 0 else TWIN[n] for n in uses if len(uses[n]) > 1}, key=lambda n: (n in OUTER or TWIN[n] in OUTER, n))
 SPINE = 1.4
@@ -609,9 +671,11 @@ for k, n in enumerate(keys):
         trunks[n] = [[-offset, 1e9, -1e9]]
         trunks[TWIN[n]] = [[offset, 1e9, -1e9]]
 
-for layer, n, xs, yt, half, _ in tracks:
+for layer, n, xs, yt, half, _, sides in tracks:
     ends = list(xs)
     for trunk in trunks.get(n, []):
+        if (-1 if trunk[0] < 0 else 1) not in sides:
+            continue
         ends.append(trunk[0])
         trunk[1], trunk[2] = min(trunk[1], yt), max(trunk[2], yt)
         stack(trunk[0], yt, {M1: 1, M2: 2, M4: 4}[layer])
@@ -630,7 +694,7 @@ for n in PORTS + PROBES:
         found = [t for t in tracks if t[1] == n]
         if not found:
             fail(f"the net {n} is drawn nowhere")
-        layer, _, xs, yt, _, _ = found[0]
+        layer, _, xs, yt, _, _, _ = found[0]
         label(layer, n, min(xs), yt)
 
 if UNDRAWN:
