@@ -43,31 +43,36 @@ xl2 vdda 0 o2p o2n vcma vcmi2 0 vdda 0 vdda int2in
 * schematic here, since the loop opens between them, so without these the margins would be those
 * of an undrawn block
 .subckt int1wires vss vgp vgn outp outn cmc tp tn bp bn d1n d1p za zb tail s3n s3p dcm vbc vbl vbcm
-xwvgp vgp vss cparasitic c=250f
-xwvgn vgn vss cparasitic c=250f
-xwoutp outp vss cparasitic c=245f
-xwoutn outn vss cparasitic c=245f
-xwcmc cmc vss cparasitic c=80f
-xwtp tp vss cparasitic c=100f
-xwtn tn vss cparasitic c=100f
-xwbp bp vss cparasitic c=255f
-xwbn bn vss cparasitic c=255f
-xwd1n d1n vss cparasitic c=90f
-xwd1p d1p vss cparasitic c=90f
-xwza za vss cparasitic c=100f
-xwzb zb vss cparasitic c=100f
-xwtail tail vss cparasitic c=180f
-xws3n s3n vss cparasitic c=70f
-xws3p s3p vss cparasitic c=70f
-xwdcm dcm vss cparasitic c=95f
-xwvbc vbc vss cparasitic c=75f
-xwvbl vbl vss cparasitic c=340f
-xwvbcm vbcm vss cparasitic c=70f
++ e1n e1p ga gb
+xwvgp vgp vss cparasitic c=240f
+xwvgn vgn vss cparasitic c=240f
+xwoutp outp vss cparasitic c=330f
+xwoutn outn vss cparasitic c=330f
+xwcmc cmc vss cparasitic c=200f
+xwtp tp vss cparasitic c=130f
+xwtn tn vss cparasitic c=130f
+xwbp bp vss cparasitic c=225f
+xwbn bn vss cparasitic c=225f
+xwd1n d1n vss cparasitic c=155f
+xwd1p d1p vss cparasitic c=155f
+xwza za vss cparasitic c=60f
+xwzb zb vss cparasitic c=60f
+xwtail tail vss cparasitic c=350f
+xws3n s3n vss cparasitic c=85f
+xws3p s3p vss cparasitic c=85f
+xwdcm dcm vss cparasitic c=250f
+xwvbc vbc vss cparasitic c=235f
+xwvbl vbl vss cparasitic c=470f
+xwvbcm vbcm vss cparasitic c=285f
+xwe1n e1n vss cparasitic c=100f
+xwe1p e1p vss cparasitic c=100f
+xwga ga vss cparasitic c=115f
+xwgb gb vss cparasitic c=115f
 .ends
 xw1 0 g1p g1n o1p o1n c1x xn1.tp xn1.tn xn1.bp xn1.bn xo1.d1n xo1.d1p xo1.za xo1.zb xo1.tail
-+ xo1.s3n xo1.s3p xo1.dcm xo1.vbc xo1.vbl vbcm1 int1wires
++ xo1.s3n xo1.s3p xo1.dcm xo1.vbc xo1.vbl vbcm1 xo1.e1n xo1.e1p xo1.ga xo1.gb int1wires
 xw2 0 g2p g2n o2p o2n c2x xn2.tp xn2.tn xn2.bp xn2.bn xo2.d1n xo2.d1p xo2.za xo2.zb xo2.tail
-+ xo2.s3n xo2.s3p xo2.dcm xo2.vbc xo2.vbl vbcm2 int1wires
++ xo2.s3n xo2.s3p xo2.dcm xo2.vbc xo2.vbl vbcm2 xo2.e1n xo2.e1p xo2.ga xo2.gb int1wires
 
 * dc holds, noiseless (review R3): the pair's gate leakage (~0.1-0.3 nA a side) would move a
 * teraohm hold by volts, so 100 Mohm to a level (pole ~300 Hz with c2) and 10 Gohm to the output
