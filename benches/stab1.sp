@@ -44,30 +44,30 @@ xl2 vdda 0 o2p o2n vcma vcmi2 0 vdda 0 vdda int2in
 * of an undrawn block
 .subckt int1wires vss vgp vgn outp outn cmc tp tn bp bn d1n d1p za zb tail s3n s3p dcm vbc vbl vbcm
 + e1n e1p ga gb
-xwvgp vgp vss cparasitic c=240f
-xwvgn vgn vss cparasitic c=240f
-xwoutp outp vss cparasitic c=330f
-xwoutn outn vss cparasitic c=330f
-xwcmc cmc vss cparasitic c=200f
-xwtp tp vss cparasitic c=130f
-xwtn tn vss cparasitic c=130f
-xwbp bp vss cparasitic c=225f
-xwbn bn vss cparasitic c=225f
-xwd1n d1n vss cparasitic c=155f
-xwd1p d1p vss cparasitic c=155f
-xwza za vss cparasitic c=60f
-xwzb zb vss cparasitic c=60f
-xwtail tail vss cparasitic c=350f
-xws3n s3n vss cparasitic c=85f
-xws3p s3p vss cparasitic c=85f
-xwdcm dcm vss cparasitic c=250f
-xwvbc vbc vss cparasitic c=235f
-xwvbl vbl vss cparasitic c=470f
-xwvbcm vbcm vss cparasitic c=285f
-xwe1n e1n vss cparasitic c=100f
-xwe1p e1p vss cparasitic c=100f
-xwga ga vss cparasitic c=115f
-xwgb gb vss cparasitic c=115f
+xwvgp vgp vss cparasitic c=205f
+xwvgn vgn vss cparasitic c=205f
+xwoutp outp vss cparasitic c=255f
+xwoutn outn vss cparasitic c=255f
+xwcmc cmc vss cparasitic c=120f
+xwtp tp vss cparasitic c=110f
+xwtn tn vss cparasitic c=110f
+xwbp bp vss cparasitic c=190f
+xwbn bn vss cparasitic c=190f
+xwd1n d1n vss cparasitic c=120f
+xwd1p d1p vss cparasitic c=120f
+xwza za vss cparasitic c=35f
+xwzb zb vss cparasitic c=35f
+xwtail tail vss cparasitic c=255f
+xws3n s3n vss cparasitic c=90f
+xws3p s3p vss cparasitic c=90f
+xwdcm dcm vss cparasitic c=170f
+xwvbc vbc vss cparasitic c=145f
+xwvbl vbl vss cparasitic c=380f
+xwvbcm vbcm vss cparasitic c=135f
+xwe1n e1n vss cparasitic c=55f
+xwe1p e1p vss cparasitic c=55f
+xwga ga vss cparasitic c=90f
+xwgb gb vss cparasitic c=90f
 .ends
 xw1 0 g1p g1n o1p o1n c1x xn1.tp xn1.tn xn1.bp xn1.bn xo1.d1n xo1.d1p xo1.za xo1.zb xo1.tail
 + xo1.s3n xo1.s3p xo1.dcm xo1.vbc xo1.vbl vbcm1 xo1.e1n xo1.e1p xo1.ga xo1.gb int1wires

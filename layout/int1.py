@@ -479,9 +479,11 @@ def cross_over(layer, half, cross, y, reach, place):
 # rows, bottom up: ota nmos, ota pmos, input pair, input chopper, switches (pmos, nmos)
 
 ota, net, cmfb = "xota_", "xnet_", "xnet_xcmfb_"
-# loads and cascodes outermost, then the second stage and the output chopper by the d1 nets
+# the loads alone, their long fingers the widest row, so that only their own trunks pass it
+loads = Row("n", "vss")
+loads.interleaved(ota + "xm3a", ota + "xm3b")
+# cascodes outermost, then the second stage and the output chopper by the d1 nets
 n_ota = Row("n", "vss")
-n_ota.interleaved(ota + "xm3a", ota + "xm3b")
 n_ota.interleaved(ota + "xm4a", ota + "xm4b")
 n_ota.twins([ota + "xrza", ota + "xm6a"])
 n_ota.twins(matching(ota + r"xmco\w+", "sg13_lv_nmos"))
@@ -509,7 +511,7 @@ p_sw.twins(matching(net + r"\w+", "sg13_lv_pmos"))
 n_sw = Row("n", "vss")
 n_sw.twins(matching(net + r"\w+", "sg13_lv_nmos"))
 
-rows = [n_ota, p_ota, pair, chop, p_sw, n_sw]
+rows = [loads, n_ota, p_ota, pair, chop, p_sw, n_sw]
 
 # capacitors: the common-centroid array, the miller and cmfb capacitors, on one channel of Metal4 tracks
 
@@ -551,10 +553,10 @@ if rest:
     fail(f"the plan does not draw {', '.join(rest)}")
 
 y = 0.0
-edges = []
+spans = []  # (bottom, top, half width) of each row
 for index, row in enumerate(rows):
-    edges.append(row.draw(y, index))
-    y += row.height()
+    spans.append((y, y + row.height(), row.draw(y, index)))
+    y = spans[-1][1]
 y_caps = y + 2.0
 
 cap_nets = {"vss"}
@@ -654,17 +656,25 @@ for n in chan_nets:
     if creach[n]:
         track(M4, n, creach[n], chan_y[n], 0.2, ("caps", "c"))
 
-# trunks: vertical Metal3 on two mirrored spines beyond the rows, one a net that two places join;
-# a net of one half on its own side, a shared net on both
-uses = {}
-for _, n, _, _, _, where, _ in tracks:
+# trunks: vertical Metal3 on two mirrored spines, one a net that two places join; a net of one half
+# on its own side, a shared net on both. each trunk as near the axis as the rows that it passes allow,
+# outside those placed before it where they overlap: the virtual-ground side last
+uses, reach_y = {}, {}
+for _, n, _, yt, _, where, _ in tracks:
     uses.setdefault(n, set()).add(where)
+    reach_y.setdefault(n, []).append(yt)
 keys = sorted({n if side(n) <= 0 else TWIN[n] for n in uses if len(uses[n]) > 1}, key=lambda n: (n in OUTER or TWIN[n] in OUTER, n))
 SPINE = 1.4
-spine = max(edges) + 1.0
 trunks = {}  # net: [[x, ymin, ymax], ...]
-for k, n in enumerate(keys):
-    offset = spine + SPINE * (k + 1)
+taken = []  # (ymin, ymax, x)
+for n in keys:
+    ys = reach_y[n] + reach_y.get(TWIN[n], [])
+    lo, hi = min(ys) - 1.0, max(ys) + 1.0
+    offset = max([half for bottom, top, half in spans if bottom <= hi and top >= lo], default=0.0) + 1.0 + SPINE
+    for other_lo, other_hi, x in taken:
+        if other_lo <= hi and other_hi >= lo:
+            offset = max(offset, x + SPINE)
+    taken.append((lo, hi, offset))
     if side(n) == 0:
         trunks[n] = [[-offset, 1e9, -1e9], [offset, 1e9, -1e9]]
     else:
