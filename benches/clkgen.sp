@@ -28,8 +28,23 @@ vd ds 0 pwl(0 0 {t0+3*tclk+20n} 0 {t0+3*tclk+22n} {vdd} {t0+4*tclk+20n} {vdd} {t
 rtest tests test 1k
 rtsel tsels tsel 1k
 rd ds d 1k
+vchop chops 0 pwl(0 0 1u {vdd})
+rchop chops chop 1k
 
-xdut vdd 0 clk d test tsel p1 p1b p2 p2b p1d p1db sin sinb scm scmb st stb dp dpb dn dnb clkgen
+xdut vdd 0 clk d test tsel p1 p1b p2 p2b p1d p1db sin sinb scm scmb st stb dp dpb dn dnb
++ chop cha chab chb chbb clkgen
+
+* chopper phases: int1's input quad (2 x 1u nmos a phase), output quad (2 x 2u nmos, 2 x 4u pmos)
+xlca1 vcmi cha vcmi 0 sg13_lv_nmos w=2u l=0.13u
+xlca2 vcm cha vcm 0 sg13_lv_nmos w=4u l=0.13u
+xlca3 vcm chab vcm vdd sg13_lv_pmos w=8u l=0.13u
+xlcb1 vcmi chb vcmi 0 sg13_lv_nmos w=2u l=0.13u
+xlcb2 vcm chb vcm 0 sg13_lv_nmos w=4u l=0.13u
+xlcb3 vcm chbb vcm vdd sg13_lv_pmos w=8u l=0.13u
+xwc1 cha 0 cparasitic c=25f
+xwc2 chab 0 cparasitic c=25f
+xwc3 chb 0 cparasitic c=25f
+xwc4 chbb 0 cparasitic c=25f
 
 * p1: top plates of int1 (2 x 2u) and int2 (2 x 1u), both cmfb (8 x 0.5u)
 xl1a vcmi p1 vcmi 0 sg13_lv_nmos w=2u l=0.13u
@@ -140,6 +155,7 @@ xw17 d 0 cparasitic c=15f
 .control
 save v(clk) v(d) v(test) v(tsel) v(vdd) i(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p1d) v(p1db)
 + v(sin) v(sinb) v(scm) v(scmb) v(st) v(stb) v(dp) v(dpb) v(dn) v(dnb)
++ v(cha) v(chab) v(chb) v(chbb) v(xdut.p2d)
 tran 0.1n $&tstop 0 1n
 let vsup = -1
 meas tran vsup find v(vdd) at=1.9u
@@ -413,6 +429,43 @@ if iavg > 0
   quit 1
 end
 
+* chopper: two toggles after p2d falls, one each way. a side's gates are off when its nmos phase
+* has fallen and its pmos phase risen, on when either has moved
+let cbbm = 1
+let tfrom = t0 + 3*tclk
+let k = 0
+while k < 2
+  let tpf = -1
+  let tp1 = -1
+  let tf1 = -1
+  let tf2 = -1
+  let tm1 = -1
+  let tm2 = -1
+  meas tran tpf when v(xdut.p2d)=vh fall=1 from=$&tfrom
+  meas tran tp1 when v(p1)=vh rise=1 from=$&tpf
+  if k = 0
+    meas tran tf1 when v(cha)=vh fall=1 from=$&tpf
+    meas tran tf2 when v(chab)=vh rise=1 from=$&tpf
+    meas tran tm1 when v(chb)=vh rise=1 from=$&tpf
+    meas tran tm2 when v(chbb)=vh fall=1 from=$&tpf
+  else
+    meas tran tf1 when v(chb)=vh fall=1 from=$&tpf
+    meas tran tf2 when v(chbb)=vh rise=1 from=$&tpf
+    meas tran tm1 when v(cha)=vh rise=1 from=$&tpf
+    meas tran tm2 when v(chab)=vh fall=1 from=$&tpf
+  end
+  if tpf < 0 | tp1 < 0 | tf1 < 0 | tf2 < 0 | tm1 < 0 | tm2 < 0
+    echo "clkgen: chopper toggle $&k not measured"
+    quit 1
+  end
+  let tbreak = max(tf1, tf2)
+  let tmake = min(tm1, tm2)
+  let cbbm = min(cbbm, tmake - tbreak)
+  let tfrom = tp1 + 100n
+  let k = k + 1
+end
+let chop_bbm_ns = cbbm*1e9
+
 let gap_ns = gmin*1e9
 let gap_max_ns = gmax*1e9
 let early_ns = emin*1e9
@@ -432,6 +485,7 @@ echo "early_max_ns = $&early_max_ns"
 echo "edge_ns = $&edge_ns"
 echo "i_ua = $&i_ua"
 echo "gating_ok = $&gating_ok"
+echo "chop_bbm_ns = $&chop_bbm_ns"
 quit 0
 .endc
 .end

@@ -39,9 +39,3 @@ rp2d p2d_s p2d 50
 vp2db p2db_s 0 dc 0 pwl(0 0 1u {vdd} {t0+430n} {vdd} {t0+432n} 0 {t0+1380n} 0 {t0+1382n} {vdd} {t0+2383.125n} {vdd}) r={t0+430n}
 rp2db p2db_s p2db 50
 
-* int1's chopper from clkgen's own divider on p2d; chop_on = 0 (alterparam) holds the straight
-* state, and every dc solve holds it too
-.param chop_on=1
-vchop chop_s 0 dc 0 pwl(0 0 1u {chop_on*vdd})
-rchop chop_s chop 50
-xchop vdd 0 p2d p2db chop cha chab chb chbb chopgen

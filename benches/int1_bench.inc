@@ -3,6 +3,13 @@
 .include clocked.inc
 .include ../blocks/clkgen.sp
 
+* int1's chopper from clkgen's own divider on p2d; chop_on = 0 (alterparam) holds the straight
+* state, and every dc solve holds it too
+.param chop_on=1
+vchop chop_s 0 dc 0 pwl(0 0 1u {chop_on*vdd})
+rchop chop_s chop 50
+xchop vdd 0 p2d p2db chop cha chab chb chbb chopgen
+
 * bias block: ib1 into int1, ib2 into a copy of ota2's reference diode, vcmi to the top plates
 xbias vdd 0 ib ib2 vcmi bias
 xib2 ib2 ib2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2

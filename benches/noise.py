@@ -356,8 +356,11 @@ def phase2_states(record, t0, tclk, nclk, skip=SKIP_CLOCKS):
         raise WaveError("the chopper record's columns differ in length or are too short")
     if not all(np.all(np.isfinite(values)) for values in (time, cha, chb, vdd)):
         raise WaveError("the chopper record has non-finite values")
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(time) < 0):
         raise WaveError("the chopper record's time does not rise")
+    # wrdata's seven digits repeat a time now and then within a few ps: keep its last point
+    keep = np.append(np.diff(time) > 0, True)
+    time, cha, chb, vdd = time[keep], cha[keep], chb[keep], vdd[keep]
     if not (tclk > 0 and nclk == int(nclk) and nclk > skip):
         raise WaveError(f"no clocks to judge: tclk {tclk}, nclk {nclk}, {skip} skipped")
     states = []

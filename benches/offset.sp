@@ -9,7 +9,8 @@ offset: input-referred offset of the first integrator from a clocked transient
 * switches' injection, the cmfb's): vos = (u1(k0 + n) - u1(k0))/(n c1/c2), u1 taken at the end of
 * phase 2 of dp clocks, after the cmfb has settled. ota1's finite-gain leak over n = 6 clocks is
 * under 0.2% of the figure. mismatch: signoff loads the kit's _mismatch sections (every sg13_lv
-* device draws its own vth and mobility, mm_ok = 1 by default) with a fixed seed per sample
+* device draws its own vth and mobility, mm_ok = 1 by default) with a fixed seed per sample. the
+* chopper toggles, and an even number of clocks cancels its alternating part
 .param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 held=0 k0=3 n=6 ratio=0.5
 rip vcm inp 1k
 rin vcm inn 1k
@@ -54,6 +55,26 @@ echo "u1_start_mv = $&ua_mv"
 echo "u1_end_mv = $&ub_mv"
 echo "u1_cm_v = $&cb"
 echo "vos_mv = $&vos_mv"
+
+* the same sample with the chopper held straight, for the unchopped figure beside it
+set s_ta = "$&ta"
+set s_ta2 = "$&ta2"
+set s_tb = "$&tb"
+set s_tb2 = "$&tb2"
+alterparam chop_on=0
+reset
+tran 1n $&tstop 0 5n
+let vd = v(u1p) - v(u1n)
+let ua0 = -99
+let ub0 = -99
+meas tran ua0 avg vd from=$s_ta to=$s_ta2
+meas tran ub0 avg vd from=$s_tb to=$s_tb2
+if ua0 < -1 | ub0 < -1 | abs(ub0) > 0.5
+  echo "offset: u1 not measured with the chopper held, or beyond 0.5 V"
+  quit 1
+end
+let vos_unchopped_mv = (ub0 - ua0)/(n*ratio)*1e3
+echo "vos_unchopped_mv = $&vos_unchopped_mv"
 quit 0
 .endc
 .end

@@ -22,7 +22,7 @@ eod od 0 outp outn 1
 * cmc = vbcm + gain x (output common mode - vcm): cmc up pulls the outputs down
 bcmc cmc 0 v=v(vbcm) + 0.5*tanh(100*v(ocm))
 eoc ocm 0 value={(v(outp) + v(outn))/2 - vcm_v}
-xdut vdd 0 inp inn outp outn ib cmc vbcm ota1
+xdut vdd 0 inp inn outp outn ib cmc vbcm vdd 0 0 vdd ota1
 cop outp 0 1p
 con outn 0 1p
 

@@ -19,11 +19,11 @@ vhi hi 0 {vdd}
 * copy a: 0.5 mV above lev at inp, 0.5 mV below at vcm
 va ina lev dc 0.5m
 vam vca lev dc -0.5m
-xa vdd 0 ina lev lev lev vca lev lev vcmi iba hi 0 0 hi hi 0 hi 0 0 hi 0 hi 0 hi oap oan int1
+xa vdd 0 ina lev lev lev vca lev lev vcmi iba hi 0 0 hi hi 0 hi 0 0 hi 0 hi 0 hi oap oan hi 0 0 hi int1
 * copy b: 0.5 mV above lev at inp, 0.5 mV below at vrefp
 vb inb lev dc 0.5m
 vbm vrb lev dc -0.5m
-xb vdd 0 inb lev lev lev lev vrb lev vcmi ibb 0 hi hi 0 hi 0 0 hi 0 hi hi 0 0 hi obp obn int1
+xb vdd 0 inb lev lev lev lev vrb lev vcmi ibb 0 hi hi 0 hi 0 0 hi 0 hi hi 0 0 hi obp obn hi 0 0 hi int1
 * the virtual grounds and cmc touch only gates and capacitors: held for the op, they play no part
 rga xa.vgp vcmi 1e8
 rgna xa.vgn vcmi 1e8
