@@ -4,7 +4,8 @@ Design review
 Ophrel was reviewed three times by reviewers who had no part in the design: the plan before any
 circuit existed (R1-R11, with T1-T2 on the test logic from a second reading), the first cut in
 transistors with its waveforms read clock by clock (F1-F5), and the plan for the drawn first
-integrator, the clean-run check, the model and CI (L1-L5). Each case below held for the design as
+integrator, the clean-run check, the model and CI (L1-L5), the plan for the chopped first
+integrator (K1-K5) and the landed drawn integrator, model and CI (V1-V4). Each case below held for the design as
 it then stood, and the design or plan was fixed. No limit was eased.
 
 The result column gives the figures of the sign-off run named in the paragraph under the table, on
@@ -202,8 +203,62 @@ the schematic unless it says extracted.
        clocks are a figure of their own.
      - make overload; the clean-run check's tests
      - make overload: 80 clipped clocks counted apart, 0 glitches; the tests of the check count a clipped stretch as clipped, not as a glitch
+   * - K1
+     - An output chopper at OTA1's outputs lets Cc's held charge drag u1 at each toggle, and C2 carries a 0.6 V kick onto the virtual ground at ss_cold with u1 at +1.7 FS.
+     - high
+     - The output quad sits at the first stage's outputs (d1n, d1p), ahead of the second stage's gates (e1n, e1p) and the Miller network, so OTA1's outputs never reverse.
+     - hold row at +-1.7 FS at ss_cold and ff_hot
+     - open: the hold bench is not built (pending hold-row); the modulator runs at chop = 1 are clean clock by clock (mod_dc at ss_cold: 0 glitches, 0 wrong decisions)
+   * - K2
+     - Cutting OTA1's current with its gm breaks settling, since half the ss_cold settle is slewing.
+     - high
+     - OTA1 keeps its tail and second stage; the pair goes from 48u/4u to 48u/2u, which halves its gate on each virtual ground and keeps gm1.
+     - settle and noise rows
+     - settle 493 ns at ss_cold on the schematic (571 with 48u/4u); chopped noise 10.08 uVrms at tt extracted
+   * - K3
+     - Nothing fails if the chopper does not chop: noise is a formula on a static .noise and the transients are noiseless.
+     - high
+     - The noise bench reads cha and chb in every phase 2 of its clocked run and applies the chopped formula only if the state is steady and alternates; row chop_alternates; the stuck-divider fault. The offset row at chop = 1 does not catch it by itself: the unchopped offset of the 48u/2u pair also meets 1 mV (4 samples at tt: sigma 0.23 mV held, 0.19 mV chopped), so the alternation check is what catches a chopper that does not chop.
+     - chop_alternates, offset_chop, fault chopper_divider_stuck
+     - fault caught by hand at tt: chop_alternates 0 and the noise figure back at the unchopped 14.52 uVrms
+   * - K4
+     - The locked model_agree row named the model bench, whose transistor run was to go.
+     - high
+     - model_agree reads mod_dc.agree; mod_dc runs the block parameters and the model at 1/11 FS beside its transistor run; decisions_model and glitches_model are gone.
+     - signoff lock; model_agree
+     - mod_dc at ss_cold on the chopped extracted int1: agree 6.3e-4, err 5.2e-4
+   * - K5
+     - The CI budget priced the new runs at the old cost.
+     - medium
+     - One chopped ss_cold run timed first; the pacer covers the chopper's gap at a 300 ps bound; eight modulator runs remain.
+     - CPU time printed by .ci/run
+     - one chopped mod_dc at ss_cold: 16.0 minutes for the conversion and about 2.5 for its block runs; the whole CI time is on the pending list until a clean-clone run records it
+   * - V1
+     - The settle step overshoots by a quarter of the step and then creeps its last 0.8%.
+     - medium
+     - Not yet traced.
+     - settle rows
+     - open (pending settle-overshoot)
+   * - V2
+     - The drawn int1's two halves were not mirror images.
+     - medium
+     - layout/int1.py draws int1 mirror-symmetric about its centre line, with the chopper quads beside the pair and the d1 nets, and make netlist prints every twin pair's extracted totals.
+     - make netlist (layout/twin_caps.py)
+     - every twin pair within 10%: vgp/vgn 1.07, bp/bn 1.02, outp/outn 1.08, d1n/d1p 1.00, ga/gb 1.00
+   * - V3
+     - The model's SNDR was one noise seed's draw, scattering by about +-0.7 dB.
+     - medium
+     - sndr_db from the mean powers of eight fixed seeds; a known-answer test that white input noise of known power lands within 0.3 dB of its SNR.
+     - sndr rows; tests of ophrel/sndr.py
+     - tests pass; 79.21 dB at tt on the unchopped int1 (seeds alone 78.42 to 79.71)
+   * - V4
+     - CI took twice its aim, with the model bench duplicating mod_dc's run.
+     - medium
+     - As K4: one transistor run at 1/11 FS a corner, and the model-moving fault on short runs.
+     - CPU time printed by .ci/run
+     - see K5
 
-Results are from the sign-off run that .ci/run made on a clean clone of commit be0f73e (2026-12-24), verdicts SIGNOFF PASS for both configurations, unless the row names a recorded run.
+Results of R1 to L5 are from the sign-off run that .ci/run made on a clean clone of commit be0f73e (2026-12-24), verdicts SIGNOFF PASS for both configurations, unless the row names a recorded run. Results of K1 to V4 are from single bench runs (signoff sim) on the chopped design at commit 458bc4b, as each row says.
 
 Checked and not taken: one reviewer of the plan expected the 40 mismatch samples of the offset
 row to run at every corner in CI. The sign-off command runs a row with samples at the typical

@@ -17,7 +17,8 @@ logic (SystemVerilog) counts the ones of the bitstream over a window and shifts 
 the tester; it has a self-checking bench around the modulator model and goes through the kit's
 OpenROAD flow. A real-number SystemVerilog model of the loop (`model/ophrel_model.sv`) takes its
 OTA gains, clip levels, comparator offset and input noise from block simulations at each corner,
-gives the SNDR in numpy (`ophrel/sndr.py`), and is held against its own transistor run. The
+gives the SNDR in numpy (`ophrel/sndr.py`), and is held against the transistor run at 1/11 FS
+(mod_dc). The
 datasheet is `doc/datasheet.md`.
 
 ## Block diagram
@@ -41,6 +42,15 @@ datasheet is `doc/datasheet.md`.
   rst_n, sclk ------------->[            ]---> sdo       13-bit count, MSB first on sclk
 ```
 
+OTA1 is chopped: one chopper quad sits between the virtual grounds and the input pair's gates,
+and one between the first stage's outputs and the second stage with its Miller network, so that
+OTA1's flicker noise and offset move to fs/2 while its outputs never reverse. clkgen divides its
+delayed phase 2 by two to toggle the chopper once a clock, between p2d falling and p1 rising,
+break-before-make. The pin chop selects the product's mode (1, toggling) or holds the straight
+state (0) for characterisation. Every modulator run and int1 bench runs at chop = 1 unless it
+says otherwise. The noise bench applies the chopped noise formula only when its clocked run shows
+the chopper steady through every phase 2 and alternating between them (row chop_alternates).
+
 Both integrators are bottom-plate sampled: the top-plate switch (p1) opens before the sampling
 switch (p1d). The test-mode input selection is three gated sampling switches a side in int1 (sin,
 scm, st), so the signal path keeps a single switch.
@@ -52,7 +62,7 @@ scm, st), so the signal path keeps a single switch.
 | cmfb | blocks/cmfb.sp | switched-capacitor common-mode feedback |
 | int1, int2 | blocks/int1.sp, blocks/int2.sp | bottom-plate integrators |
 | comparator | blocks/comparator.sp | StrongARM latch with NAND SR latch |
-| clkgen | blocks/clkgen.sp | non-overlapping and delayed phases, test-mode and DAC gating |
+| clkgen | blocks/clkgen.sp | non-overlapping and delayed phases, test-mode and DAC gating, the chopper's divider (chopgen) |
 | sdm | blocks/sdm.sp | the modulator |
 | int1 layout | layout/int1.py | the drawn first integrator, written to build/gds/int1.gds |
 | test logic | logic/ophrel_test.sv | counts the ones of dout over 4096 clocks, shifts the count out on sclk |
@@ -66,7 +76,16 @@ are below it, joined by metal trunks on the left.
 
 ## Results
 
-The figures come from the `signoff run` of every configuration in signoff/ that `.ci/run` made on
+The table below is that of the last clean-clone sign-off of the unchopped design. The chopped
+design's figures read so far, each from one `signoff sim` bench run at commit 458bc4b on the
+extracted int1, are: noise 10.08 uVrms chopped and 14.51 unchopped at tt (chop_alternates 1);
+ota1_gain 71.70 dB, ota1_pm 68.66 deg and ota1_cm_pm 58.03 deg at tt; offset at chop = 1 within
+-0.63 to 0.39 mV (3 sigma of 40 samples at tt); mod_dc at ss_cold err 5.2e-4, agree 6.3e-4, 0
+wrong decisions and 0 glitches; chopper break-before-make 1.79 / 2.28 / 1.64 ns at tt / ss_cold /
+ff_hot; int1_settle (int1 configuration, before the pair went to 48u/2u) 472.9 / 616.5 / 355.7 ns.
+What is still open is listed in signoff/pending.
+
+The figures of the table come from the `signoff run` of every configuration in signoff/ that `.ci/run` made on
 a clean clone of commit be0f73e (2026-12-24, verdicts SIGNOFF PASS for int1 and SIGNOFF PASS for
 ophrel), and the table was printed from those runs' `spec/values.csv` by `doc/results_table.py`.
 The source column says what was simulated. "Extracted int1" is Magic's netlist of the drawn first

@@ -47,6 +47,7 @@ the comparator's errors are shaped by the first.
 | test | digital in | test mode: the sampling switches take tinp/tinn or vcm instead of inp/inn |
 | tsel | digital in | in test mode, 0 ties the input to vcm (offset), 1 takes tinp/tinn (DC transfer) |
 | dout | digital out | modulator bit, 1 for +1 |
+| chop | digital in | 1 toggles OTA1's chopper once a clock (normal operation), 0 holds it straight for characterisation |
 | rst_n | digital in | asynchronous reset of the test logic, active low |
 | sclk | digital in | tester shift clock, up to 25 MHz, asynchronous to clk |
 | sdo | digital out | the count, MSB first |
@@ -92,6 +93,24 @@ serves the count over sclk and sdo.
 
 The count is 2048 (1 + x) for an input x in units of full scale, so 2048 at zero and 2234 at
 1/11 of full scale. The details are in the test logic's description.
+
+## Chopper
+
+OTA1 carries two chopper quads, at the pair's gates and between its first and second stages, that
+toggle once a clock (fchop = 256 kHz) between p2d falling and p1 rising. Its offset and flicker
+noise are moved to fs/2, out of the band. The noise estimate through the chopper weights the
+density across C1 at the odd harmonics of fchop by (2/(k pi))^2. The figures below come from
+single bench runs at commit 458bc4b on the extracted int1 and are estimates from .noise.
+
+| figure | chop = 1 | chop = 0 | corner |
+|---|---|---|---|
+| input-referred noise, 0.5 Hz-2 kHz | 10.08 uVrms | 14.51 uVrms | tt |
+| in-band term of the density across C1 | 1.09 uVrms | 10.50 uVrms | tt |
+| offset, 3 sigma about the mean, 40 samples | -0.63 to 0.39 mV | printed by the offset bench as vos_unchopped_mv | tt |
+| break-before-make of the quads | 1.79 / 2.28 / 1.64 ns | | tt / ss_cold / ff_hot |
+
+The performance table below is that of the unchopped design's last clean-clone sign-off; the
+records and plots of the chopped design are listed as open items.
 
 ## Performance
 
