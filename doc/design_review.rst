@@ -214,7 +214,7 @@ the schematic unless it says extracted.
      - high
      - OTA1 keeps its tail and second stage; the pair goes from 48u/4u to 48u/2u, which halves its gate on each virtual ground and keeps gm1.
      - settle and noise rows
-     - settle 493 ns at ss_cold on the schematic (571 with 48u/4u); chopped noise 10.08 uVrms at tt extracted
+     - int1_settle 529.6 ns at ss_cold extracted (620.3 before; clean-clone run of 458bc4b); chopped noise 10.08 uVrms at tt extracted
    * - K3
      - Nothing fails if the chopper does not chop: noise is a formula on a static .noise and the transients are noiseless.
      - high

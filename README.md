@@ -82,7 +82,8 @@ extracted int1, are: noise 10.08 uVrms chopped and 14.51 unchopped at tt (chop_a
 ota1_gain 71.70 dB, ota1_pm 68.66 deg and ota1_cm_pm 58.03 deg at tt; offset at chop = 1 within
 -0.63 to 0.39 mV (3 sigma of 40 samples at tt); mod_dc at ss_cold err 5.2e-4, agree 6.3e-4, 0
 wrong decisions and 0 glitches; chopper break-before-make 1.79 / 2.28 / 1.64 ns at tt / ss_cold /
-ff_hot; int1_settle (int1 configuration, before the pair went to 48u/2u) 472.9 / 616.5 / 355.7 ns.
+ff_hot; int1_settle 395.6 / 529.6 / 375.2 ns (int1 configuration, SIGNOFF PASS, in a clean-clone run of
+.ci/run at commit 458bc4b).
 What is still open is listed in signoff/pending.
 
 The figures of the table come from the `signoff run` of every configuration in signoff/ that `.ci/run` made on
