@@ -58,7 +58,7 @@ echo "sched_nclk = $&sched_nclk"
 * clocked transient with the holds open and chop = 1: levels at the end of the last phase 2, a dp
 * clock, and the chopper's phases in every clock
 save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(xdut.cmc) v(cha) v(chb) v(vdd)
-tran 1n $&tstop 0 5n
+tran 0.5n $&tstop 0 2n
 wrdata {chop_table} v(cha) v(chb) v(vdd)
 let tr_op = -99
 let tr_on = -99
