@@ -176,7 +176,7 @@ xmodn chb chbb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmodp chb chbb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * the gap: two long-channel inverters from each phase back to the other side's nor
-xmfa1n fa1 cha vss vss sg13_lv_nmos w=0.3u l=1.5u  $ about 1 ns for the pair at ff_hot, with the nor and drivers
+xmfa1n fa1 cha vss vss sg13_lv_nmos w=0.3u l=1.5u  $ 1.64 ns break-before-make at ff_hot (clkgen bench); l=1u gave 0.90
 xmfa1p fa1 cha vdd vdd sg13_lv_pmos w=0.6u l=1.5u
 xmfa2n fa fa1 vss vss sg13_lv_nmos w=0.3u l=1.5u
 xmfa2p fa fa1 vdd vdd sg13_lv_pmos w=0.6u l=1.5u

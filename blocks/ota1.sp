@@ -10,7 +10,7 @@ xm2a d1n ga tail tail sg13_lv_pmos w=48u l=2u ng=12
 xm2b d1p gb tail tail sg13_lv_pmos w=48u l=2u ng=12
 
 * input chopper: cha straight, chb crossed. nmos alone at the virtual grounds' 0.3 v; 1u/0.13u is
-* ~2 kohm at ss_cold against the pair's gate, and under 1 fC of injection
+* by a hand estimate ~2 kohm at ss_cold against the pair's gate and under 1 fC of injection (not simulated)
 xmcia ga cha inp vss sg13_lv_nmos w=1u l=0.13u
 xmcib gb cha inn vss sg13_lv_nmos w=1u l=0.13u
 xmcic gb chb inp vss sg13_lv_nmos w=1u l=0.13u
