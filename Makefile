@@ -16,7 +16,7 @@ setup:
 # only at the end, so the clocks done come from the bench's own log; u1, u2 and the bits are
 # plotted into the run folder
 RUN_DIR := build/signoff/$(basename $(notdir $(CONFIG))).sim.mod_tt/spec/mod_tt/tt
-run:
+run: netlist
 	@mkdir -p build; \
 	$(SIGNOFF) sim $(CONFIG) mod_tt --corner tt > build/run.txt 2>&1 & sim=$$!; \
 	last=; while kill -0 $$sim 2>/dev/null; do sleep 10; \
@@ -29,7 +29,7 @@ run:
 # the record doc/runs/overload.md is written from the run's table, failures too
 OVERLOAD_DIR := build/signoff/overload.sim.overload/spec
 OVERLOAD_RUN ?= $(SIGNOFF) sim runs/overload.toml overload --corner ss_cold
-overload:
+overload: netlist
 	@mkdir -p doc/runs build; set -o pipefail; \
 	$(OVERLOAD_RUN) | tee build/overload.txt; status=$$?; \
 	test -s $(OVERLOAD_DIR)/table.md || status=1; \
@@ -45,7 +45,7 @@ overload:
 # the model's stable input range and sndr against level at the three corners (review R9, model
 # half), each from its own block runs; the record and its curves go to doc/runs/, failures too
 STABLE_DIR := build/stable_range
-stable-range:
+stable-range: netlist
 	@mkdir -p doc/runs/stable_range; set -o pipefail; \
 	$(SIGNOFF) sim -j 3 --out $(STABLE_DIR) runs/stable_range.toml stable_range --corner tt,ss_cold,ff_hot \
 	  | tee build/stable_range.txt; status=$$?; \
@@ -69,12 +69,12 @@ stable-range:
 
 # the datasheet's plots (doc/plots/): settling and start-up from their benches at tt, the model's
 # curves from the record of make stable-range
-plots:
+plots: netlist
 	$(SIGNOFF) sim -j 2 --out build/plots $(CONFIG) settle bias_start --corner tt
 	$(PYTHON) doc/plots.py
 
 # the test-mode runs at tt, which CI leaves to the two extreme corners; recorded, failures too
-test-mode-tt:
+test-mode-tt: netlist
 	@mkdir -p doc/runs; set -o pipefail; \
 	$(SIGNOFF) sim -j 2 --out build/signoff/test_mode_tt $(CONFIG) mod_test_cm mod_test_dc --corner tt \
 	  | tee build/test_mode_tt.txt; status=$$?; \
@@ -135,7 +135,7 @@ CROSS_CONFIG := runs/crossings.toml
 CROSS_BENCHES := bias_start comp clkgen int2_settle settle stab1 stab2 ota1_gain switch_ron noise ota1_range ota1_headroom
 CROSS_CORNERS = $(shell $(PYTHON) doc/run_tables.py corners $(CROSS_CONFIG))
 
-crossings:
+crossings: netlist
 	mkdir -p build/crossings doc/runs
 	status=0; for corner in $(CROSS_CORNERS); do \
 	  $(SIGNOFF) sim -j 3 --out build/crossings/$$corner $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$corner \
@@ -146,7 +146,7 @@ crossings:
 # mismatch outside ci: the offset row's 40 samples at the three corners, the comparator's offset at tt
 MISMATCH_CONFIG := runs/mismatch.toml
 
-mismatch:
+mismatch: netlist
 	mkdir -p build/mismatch doc/runs
 	status=0; \
 	for corner in tt ss_cold ff_hot; do \
@@ -160,7 +160,7 @@ mismatch:
 # the model's block parameters at tt, ss_cold and ff_hot (benches/model_blocks.py), outside ci
 MODEL_BLOCKS_CONFIG := runs/model_blocks.toml
 
-model-blocks:
+model-blocks: netlist
 	mkdir -p build doc/runs
 	status=0; \
 	$(SIGNOFF) sim -j 2 --out build/signoff/model_blocks $(MODEL_BLOCKS_CONFIG) model_blocks --corner tt,ss_cold,ff_hot \

@@ -208,7 +208,7 @@ the schematic unless it says extracted.
      - high
      - The output quad sits at the first stage's outputs (d1n, d1p), ahead of the second stage's gates (e1n, e1p) and the Miller network, so OTA1's outputs never reverse.
      - hold row at +-1.7 FS at ss_cold and ff_hot
-     - open: the hold bench is not built (pending hold-row); the modulator runs at chop = 1 are clean clock by clock (mod_dc at ss_cold: 0 glitches, 0 wrong decisions)
+     - met: chop_hold 0.205 mV at ss_cold and 0.341 mV at ff_hot, u1 at +-0.676 V (signoff sim of the hold bench on the extracted int1; the alternating part, offset reversal and dac coupling, is 2.45 and 3.13 mV); the modulator runs at chop = 1 are clean clock by clock (mod_dc at ss_cold: 0 glitches, 0 wrong decisions)
    * - K2
      - Cutting OTA1's current with its gm breaks settling, since half the ss_cold settle is slewing.
      - high
