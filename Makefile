@@ -67,10 +67,10 @@ stable-range: netlist
 	  cat $(STABLE_DIR)/spec/table.md; echo; echo "Each corner's figures:"; echo; \
 	  sed -n 's/^stable_range \([a-z_]*\): /- \1: /p' build/stable_range.txt; } > doc/runs/stable_range.md; exit $$status
 
-# the datasheet's plots (doc/plots/): settling and start-up from their benches at tt, the model's
+# the datasheet's plots (doc/plots/): settling, start-up and noise from their benches at tt, the model's
 # curves from the record of make stable-range
 plots: netlist
-	$(SIGNOFF) sim -j 2 --out build/plots $(CONFIG) settle bias_start --corner tt
+	$(SIGNOFF) sim -j 3 --out build/plots $(CONFIG) settle bias_start noise --corner tt
 	$(PYTHON) doc/plots.py
 
 # the test-mode runs at tt, which CI leaves to the two extreme corners; recorded, failures too

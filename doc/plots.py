@@ -2,8 +2,8 @@
 
 The model plots come from the record of make stable-range (doc/runs/stable_range/): each corner's
 block parameters and its SNDR against level; the spectrum is the model run again from the tt
-parameters, as the model bench runs it. The settling and start-up plots come from the settle and
-bias_start benches at tt on the extracted int1, run by make plots into build/plots/.
+parameters, as the model bench runs it. The settling, start-up and noise plots come from the
+settle, bias_start and noise benches at tt on the extracted int1, run by make plots into build/plots/.
 """
 
 import subprocess
@@ -20,7 +20,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ophrel import modelsim  # noqa: E402
+from ophrel.noise import F_BAND, F_CHOP, F_LOW, chopped_density, read_density  # noqa: E402
 from ophrel.sndr import spectrum  # noqa: E402
+from ophrel.waves import read_table  # noqa: E402
 
 RECORD = ROOT / "doc" / "runs" / "stable_range"
 RUNS = ROOT / "build" / "plots" / "spec"
@@ -143,9 +145,28 @@ def bias_plot():
          "signoff sim signoff/ophrel.toml bias_start --corner tt (make plots)")
 
 
+def noise_plot():
+    # the density across c1 from the noise bench's .noise (int1 held in phase 2, a static
+    # chopper), and the same density taken through the chopper's square wave in the band
+    freq, density = read_density(read_table(RUNS / "noise" / "tt" / "noise_c1.txt"))
+    band = np.geomspace(F_LOW, F_BAND, 200)
+    chopped = chopped_density(freq, density, band)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.loglog(freq, np.sqrt(density) * 1e9, linewidth=0.8, label="across C1, static chopper")
+    axes.loglog(band, np.sqrt(chopped) * 1e9, linewidth=1.4,
+                label=f"chopped at {F_CHOP / 1e3:.0f} kHz, in the band")
+    axes.axvline(F_BAND, color="0.5", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("density (nV/sqrt(Hz))")
+    axes.set_title("Noise across C1 in phase 2, extracted int1 at tt", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, "noise_tt.png", "signoff sim signoff/ophrel.toml noise --corner tt (make plots)")
+
+
 def main():
     OUT.mkdir(exist_ok=True)
-    for plot in (spectrum_plot, sndr_plot, transfer_plot, settle_plot, bias_plot):
+    for plot in (spectrum_plot, sndr_plot, transfer_plot, settle_plot, bias_plot, noise_plot):
         plot()
     return 0
 
