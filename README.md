@@ -70,9 +70,10 @@ scm, st), so the signal path keeps a single switch.
 
 ![int1 layout](doc/int1_layout.png)
 
-The picture is made by `layout/int1_png.py` from the drawn int1 (480.9 x 322.6 um). The capacitor
-array is at the top, with the Miller and CMFB capacitors to its right, and the five transistor rows
-are below it, joined by metal trunks on the left.
+The picture is made by `layout/int1_png.py` from the drawn int1 (398.9 x 340.8 um). The
+common-centroid C1/C2 array with its dummy ring is at the top, with each half's Miller and CMFB
+capacitors mirrored to its side, and the six transistor rows are below it, each centred on the
+axis, joined by mirrored metal trunks on both sides.
 
 ## Results
 

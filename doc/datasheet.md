@@ -228,7 +228,7 @@ The bias block's reference current after a 1 us supply ramp at tt (bias_start be
 
 ![int1 layout](int1_layout.png)
 
-The drawn first integrator, 480.9 x 322.6 um (`layout/int1_png.py`).
+The drawn first integrator, 398.9 x 340.8 um (`layout/int1_png.py`).
 
 ## Open items
 
