@@ -65,8 +65,7 @@ vds above PSP vdss, least over the four swing and input cases, with the device t
 | tt_bcs | 44.6 xm6 | 44.6 xm6 | no solution | 33.3 xm4 | 26.7 xm4 | 61.1 xm4 | 89.5 xm3 | 89.5 xm3 | 47.4 xm4 |
 | tt_wcs | 38.2 xm4 | 38.2 xm4 | no solution | 46.2 xm4 | 59.0 xm4 | 62.5 xm4 | 82.6 xm3 | 82.6 xm3 | 47.9 xm4 |
 
-"No solution": the DC solve could not bring the output to +-1.7 FS (it stopped 0.04 V short or
-more), so the bench failed there.
+"No solution": the DC solve could not bring the output to +-1.7 FS, so the bench failed there.
 
 Gain, phase margin and OTA1's supply current (ota1_gain, stab1):
 
@@ -90,9 +89,10 @@ leaves xm6 as it was, and it is part of every attempt below except "today".
 
 xm6 a PMOS 24u/1u from vdd, its current sources NMOS 66u/12u on the loads' gate, the nulling
 resistor's body to vdd. It fails at once: the second stage's gate must sit at vdd - vsg6, and d1
-settled at 0.58 to 0.95 V, too near the tail (0.72 to 0.98 V) for the PMOS pair. The
-pair is in triode at every corner that solved (xm2 -64 to +37 mV) and at ten corners the output
-never reached -1.7 FS. It needs a folded first stage; not pursued.
+settled at 0.58 to 0.95 V, too near the tail (0.72 to 0.98 V) for the PMOS pair. Where the
+output reached 1.7 FS the pair kept -64 to +37 mV; at the ten other corners the output stopped
+between 0.14 V (ff_hot_wcs) and 0.67 V (fs_hot) of the 0.68 V asked. It needs a folded first
+stage; not pursued.
 
 ### (c) A second-stage current that does not rise hot
 
