@@ -7,11 +7,16 @@ offset: input-referred offset of the first integrator from a clocked transient
 * dp on odd ones, so the dac's charge cancels over every two clocks. each clock moves u1 by
 * (c1/c2)(x + vos), where vos is everything that acts as an input (ota1's offset, the top-plate
 * switches' injection, the cmfb's): vos = (u1(k0 + n) - u1(k0))/(n c1/c2), u1 taken at the end of
-* phase 2 of dp clocks, after the cmfb has settled. ota1's finite-gain leak over n = 6 clocks is
-* under 0.2% of the figure. mismatch: signoff loads the kit's _mismatch sections (every sg13_lv
-* device draws its own vth and mobility, mm_ok = 1 by default) with a fixed seed per sample. the
-* chopper toggles, and an even number of clocks cancels its alternating part
-.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 held=0 k0=3 n=6 ratio=0.5
+* phase 2 of dp clocks, once int1 has left its start-up. from power-up at ss_cold the outputs stay
+* low for about two clocks, and when they rise c2 lifts the virtual grounds' common mode 0.2-0.3 v
+* above vcmi, far beyond ota1's input range (vcmi +- 50 mv); it relaxes through c1's top plates over about
+* eight clocks (k0 = 3 read offsets of several mv at ss_cold, note: offset bench read start-up), so
+* k0 = 9 and the bench refuses a start whose virtual grounds are still over 50 mv from vcmi. ota1's
+* finite-gain leak over n = 4 clocks is under 0.2% of the figure. mismatch: signoff loads the kit's
+* _mismatch sections (every sg13_lv device draws its own vth and mobility, mm_ok = 1 by default)
+* with a fixed seed per sample. the chopper toggles, and an even number of clocks cancels its
+* alternating part
+.param tclk=1953.125n t0=2u vcm_v={vdd/2} fs_v=0.4 held=0 k0=9 n=4 ratio=0.5
 rip vcm inp 1k
 rin vcm inn 1k
 
@@ -24,8 +29,10 @@ rin vcm inn 1k
 .csparam ratio={ratio}
 .csparam vddv={vdd}
 .control
-save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn)
-tran 1n $&tstop 0 5n
+save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(vcmi)
+* a 2 ns step bound, as the noise bench's: at 5 ns one ss_cold mismatch sample stopped with
+* timestep too small at p2d during the supply ramp
+tran 1n $&tstop 0 2n
 let vd = v(u1p) - v(u1n)
 let ocm = (v(u1p) + v(u1n))/2
 let ta = t0 + k0*tclk + 1350n
@@ -40,6 +47,15 @@ meas tran ua avg vd from=$&ta to=$&ta2
 meas tran ub avg vd from=$&tb to=$&tb2
 meas tran ca avg ocm from=$&ta to=$&ta2
 meas tran cb avg ocm from=$&tb to=$&tb2
+let vgcm = (v(xdut.vgp) + v(xdut.vgn))/2 - v(vcmi)
+let ga = -99
+meas tran ga avg vgcm from=$&ta to=$&ta2
+let ga_mv = ga*1e3
+echo "vg_cm_start_mv = $&ga_mv"
+if abs(ga) > 0.05
+  echo "offset: int1 still in its start-up at clock k0 (virtual grounds $&ga_mv mV from vcmi)"
+  quit 1
+end
 if ua < -1 | ub < -1 | ca < 0.1 | cb < 0.1 | ca > vddv - 0.1 | cb > vddv - 0.1
   echo "offset: u1 not measured or its common mode at a rail"
   quit 1
@@ -63,7 +79,7 @@ set s_tb = "$&tb"
 set s_tb2 = "$&tb2"
 alterparam chop_on=0
 reset
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 2n
 let vd = v(u1p) - v(u1n)
 let ua0 = -99
 let ub0 = -99

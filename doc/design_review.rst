@@ -236,9 +236,9 @@ the schematic unless it says extracted.
    * - V1
      - The settle step overshoots by a quarter of the step and then creeps its last 0.8%.
      - medium
-     - Not yet traced.
-     - settle rows
-     - open (pending settle-overshoot)
+     - Traced (note: int1's settling step, the overshoot and its tail): C2 kicks the lightly loaded outputs the wrong way by about twice the step, and the second stage's class-A pull-up (10 uA a side) then slews the rising output while the other falls, so the output common mode dips 180 mV and the differential overshoots on recovery; the slow tail is the common mode's relaxation, partly turned differential on the extracted nets. The mend, a class-AB second stage, goes with the second-stage change for OTA1's headroom and is not built.
+     - settle bench with int1's nodes written, at tt, schematic and extracted; the same with the second stage doubled on the schematic
+     - cause shown: overshoot 22.3% schematic and 26.0% extracted, none with the second stage doubled (0.1% at 330 against 368 ns); mend open (pending settle-overshoot); int1_settle met with margin (see K2)
    * - V2
      - The drawn int1's two halves were not mirror images.
      - medium

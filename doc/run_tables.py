@@ -47,18 +47,32 @@ def judged(folder, specs):
 
 
 def samples(folder, figure):
-    """Each sample's printed value of figure (BENCH.NAME), in sample order, from its run.log."""
+    """Each sample's printed value of figure (BENCH.NAME), in sample order, from its run.log;
+    None for a sample that printed none (its run failed)."""
     bench, name = figure.split(".")
     pattern = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.MULTILINE)
     runs = sorted((folder / "spec" / bench).glob("*_sample_*"),
                   key=lambda path: int(path.name.rsplit("_", 1)[1]))
     values = []
     for run in runs:
-        found = pattern.findall((run / "run.log").read_text(errors="replace"))
-        if not found:
-            raise SystemExit(f"{run}: no {name} printed")
-        values.append(float(found[-1]))
+        log = run / "run.log"
+        found = pattern.findall(log.read_text(errors="replace")) if log.is_file() else []
+        values.append(float(found[-1]) if found else None)
     return values
+
+
+def listed(values):
+    return ", ".join("no value" if v is None else f"{v:.4g}" for v in values)
+
+
+def spread(values):
+    """mean - 3 sigma and mean + 3 sigma of the values that were printed (sample sigma)."""
+    numbers = [v for v in values if v is not None]
+    if len(numbers) < 2:
+        return None
+    mean = sum(numbers) / len(numbers)
+    sigma = (sum((v - mean) ** 2 for v in numbers) / (len(numbers) - 1)) ** 0.5
+    return mean - 3 * sigma, mean + 3 * sigma
 
 
 def commit():
@@ -133,11 +147,12 @@ def mismatch(config, folder):
              "on the schematic, with the kit's mismatch sections and signoff's fixed seeds, so that every",
              "corner draws the same 40 samples. The offset row runs at tt in CI; here it runs at tt, ss_cold",
              "and ff_hot. The comparator's input offset (comp_offset, by bisection in one deck) is recorded",
-             "for the model's vos_c. The statistic and the verdict are signoff's.",
+             "for the model's vos_c. The statistic and the verdict of each row are signoff's; a sample whose",
+             "run failed is listed as having no value.",
              f"Written on commit {commit()}.", "",
              "| run | row | limit | unit | statistic | least | greatest | status | samples | sample range |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    details = []
+    details, unchopped, held_runs = [], [], set()
     for run in sorted(path for path in folder.iterdir() if path.is_dir()):
         found = judged(run, specs)
         if not found:
@@ -146,11 +161,25 @@ def mismatch(config, folder):
             if spec["name"] not in found:
                 continue
             worst, least, greatest, status = found[spec["name"]]
-            numbers = samples(run, spec["figure"])
+            values = samples(run, spec["figure"])
+            numbers = [v for v in values if v is not None]
             span = f"{min(numbers):.4g} to {max(numbers):.4g}" if numbers else ""
+            missing = len(values) - len(numbers)
+            count = f"{len(numbers)}" + (f" (**{missing} without a value**)" if missing else "")
             lines.append(f"| {run.name} | {spec['name']} | {limit(spec)} | {spec.get('unit', '')} | "
-                         f"{worst} | {least} | {greatest} | {status} | {len(numbers)} | {span} |")
-            details.append(f"- {run.name}, {spec['name']}: " + ", ".join(f"{v:.4g}" for v in numbers))
+                         f"{worst} | {least} | {greatest} | {status} | {count} | {span} |")
+            details.append(f"- {run.name}, {spec['name']}: " + listed(values))
+            if spec["figure"] == "offset.vos_mv" and run.name not in held_runs:
+                held_runs.add(run.name)
+                held = samples(run, "offset.vos_unchopped_mv")
+                bounds = spread(held)
+                text = f"{bounds[0]:.4g} to {bounds[1]:.4g} mV" if bounds else "no figure"
+                unchopped.append(f"| {run.name} | {text} | {sum(v is not None for v in held)} |")
+                details.append(f"- {run.name}, the same samples with the chopper held: " + listed(held))
+    if unchopped:
+        lines += ["", "The same samples with the chopper held straight (chop = 0), printed by the offset",
+                  "bench beside its row; no row judges them.", "",
+                  "| run | offset, chopper held: mean - 3 sigma to mean + 3 sigma (by doc/run_tables.py) | samples |", "|---|---|---|"] + unchopped
     lines += ["", "## Samples", ""] + details
     return "\n".join(lines) + "\n"
 
