@@ -20,7 +20,7 @@ offset: input-referred offset of the first integrator from a clocked transient
 rip vcm inp 1k
 rin vcm inn 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .csparam tstop={t0 + (k0 + n)*tclk + 1400n}
 .csparam tclk={tclk}
 .csparam t0={t0}
@@ -30,9 +30,11 @@ rin vcm inn 1k
 .csparam vddv={vdd}
 .control
 save v(u1p) v(u1n) v(xdut.vgp) v(xdut.vgn) v(vcmi)
-* a 2 ns step bound, as the noise bench's: at 5 ns one ss_cold mismatch sample stopped with
-* timestep too small at p2d during the supply ramp
-tran 1n $&tstop 0 2n
+* rshunt (1e12 ohm from every node) gives the solver a path at nodes that nothing holds while the
+* supply ramps: without it one ss_cold mismatch sample stopped with timestep too small at 513 ns.
+* at the virtual grounds it draws 0.3 pa, under 2 uv of u1 over the run; the sample reads the same
+* within 1 uv as with a 2 ns step bound, which costs about half again the time
+tran 1n $&tstop 0 5n
 let vd = v(u1p) - v(u1n)
 let ocm = (v(u1p) + v(u1n))/2
 let ta = t0 + k0*tclk + 1350n
@@ -79,7 +81,7 @@ set s_tb = "$&tb"
 set s_tb2 = "$&tb2"
 alterparam chop_on=0
 reset
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 5n
 let vd = v(u1p) - v(u1n)
 let ua0 = -99
 let ub0 = -99

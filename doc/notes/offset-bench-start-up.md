@@ -19,10 +19,16 @@ start-up is over by clock 3, so the tt and ff_hot figures were right.
 
 Fix (benches/offset.sp): u1 is taken from clock k0 = 9 over n = 4 clocks (both dp clocks, so the
 DAC's and the chopper's alternating parts cancel as before), the bench refuses a start whose
-virtual grounds' common mode is over 50 mV from vcmi, and the step bound is 2 ns, as the noise
-bench's. Sample 25 at ss_cold then reads -0.12 mV chopped and -0.10 mV held (it read -0.99 and
-+18.0), and the run without mismatch -0.13 and -0.19 mV. Each sample's transient is about 40%
-longer. The record of make mismatch is the run with this bench.
+virtual grounds' common mode is over 50 mV from vcmi. Sample 25 at ss_cold then reads -0.12 mV
+chopped and -0.10 mV held (it read -0.99 and +18.0), and the run without mismatch -0.13 and
+-0.19 mV. Each sample's transient is about 40% longer.
+
+Sample 10 stopped in the supply ramp, before any of this: a 2, 3 or 4 ns step bound or rshunt =
+1e12 ohm each let it through the first 4 us, and the whole sample reads -0.3075 mV chopped and
+-0.042 mV held with the 2 ns bound, -0.3074 and -0.043 with rshunt at 5 ns. rshunt was taken: it
+costs no time, where the 2 ns bound took 84 s of CPU a sample at tt against 55 at 5 ns, and at
+the virtual grounds its 0.3 pA moves u1 by under 2 uV over the run. The record of make mismatch
+is the run with this bench.
 
 The slow start itself is a property of int1 from power-up (its common mode returns through C1 a
 fraction at a time). The modulator runs discard their first 32 clocks, well beyond it.
