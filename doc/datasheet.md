@@ -176,31 +176,35 @@ over clocks 33 to 256 of a -1/2 FS conversion), against the specification's 260 
 
 ## Stable input range
 
-The stable input range is +-0.68 of full scale (+-0.27 V differential), the range in which both
+The stable input range is +-0.66 of full scale (+-0.26 V differential), the range in which both
 integrators stay within the specification's swing of 1.7 times full scale at every corner. It
-comes from the model's DC sweep (make stable-range, the record of stable input range on the model
-in doc/runs/) and the transistor overload case (make overload):
+comes from the model's DC sweep with each corner's block parameters from the chopped extracted
+int1 (make stable-range at commit fc1e04f, the record of stable input range on the model in
+doc/runs/) and the transistor overload case (make overload):
 
 | corner | DC transfer within 0.01 | swing within 1.7 FS, kick included |
 |---|---|---|
-| tt | -1.00 to +1.00 FS | -0.68 to +0.71 FS |
-| ss_cold | -1.00 to +1.00 FS | -0.79 to +0.73 FS |
-| ff_hot | -1.00 to +1.00 FS | -0.78 to +0.72 FS |
+| tt | -1.00 to +1.00 FS | -0.74 to +0.70 FS |
+| ss_cold | -1.00 to +1.00 FS | -0.77 to +0.71 FS |
+| ff_hot | -1.00 to +1.00 FS | -0.66 to +0.71 FS |
 
 The model converts DC levels up to full scale within 0.01, because both integrators only stop at
 2.5 to 3.0 times full scale (their clip levels from the block runs). Beyond about 0.7 FS, however,
-the first integrator's output, with the 0.10 to 0.13 FS kick that the second integrator's sampling
+the first integrator's output, with the 0.13 to 0.14 FS kick that the second integrator's sampling
 gives it at the start of phase 1, passes the specification's swing of 1.7 FS, which the model does
 not hold to. The datasheet range therefore stops there.
 
-An input beyond the range does not lock the loop. On transistors at ss_cold, 1.2 FS for 64 clocks
-followed by 1/11 FS gives a clean 1/11 FS conversion again 20 clocks after the overload ends
-(the overload record, made on the schematic int1 before the DAC gates were widened and OTA2's Cc
-was reduced).
+An input beyond the range does not lock the loop. On transistors at ss_cold, with the chopped
+extracted int1 at chop = 1, 1.2 FS for 64 clocks followed by 1/11 FS gives a clean 1/11 FS
+conversion again 14 clocks after the overload ends, with no tight rerun and 74 clipped clocks
+counted apart (make overload at commit fc1e04f); during the overload u1 peaks at 1.11 V and u2 at
+1.08 V differential, beyond the 0.68 V swing, as an input beyond the range must.
 
 ## Plots
 
-Each plot is written by `doc/plots.py` (make plots), from the run named under it.
+Each plot is written by `doc/plots.py` (make plots at commit b07b056, on the chopped extracted int1 at
+chop = 1), from the run named under it; the model's curves come from the record of make
+stable-range at commit fc1e04f.
 
 ![model spectrum](plots/spectrum_tt.png)
 
@@ -225,6 +229,14 @@ The first integrator's output for a full-scale step in phase 2, on the extracted
 ![bias start-up](plots/bias_start_tt.png)
 
 The bias block's reference current after a 1 us supply ramp at tt (bias_start bench).
+
+![noise density](plots/noise_tt.png)
+
+The input-referred noise density across C1 in phase 2 with the chopper held in one state, on the
+extracted int1 at tt (noise bench, an estimate from .noise), and the in-band density that the
+chopper at 256 kHz leaves: the flicker, which stands above the white floor up to some tens of kHz, moves
+to the odd harmonics of the chopping frequency, and what the band keeps is the white density
+and what the chopper folds back from near fchop.
 
 ![int1 layout](int1_layout.png)
 

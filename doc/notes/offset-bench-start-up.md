@@ -32,3 +32,8 @@ is the run with this bench.
 
 The slow start itself is a property of int1 from power-up (its common mode returns through C1 a
 fraction at a time). The modulator runs discard their first 32 clocks, well beyond it.
+
+The hold bench reads its clocks 7 to 12 after a ramp of its own; a copy of it that prints the
+virtual grounds' common mode at ss_cold on the extracted int1 found it between -2 and +44 mV of
+vcmi over those clocks at both polarities (216 mV at clock 3), inside OTA1's input range, and the
+same hold_mv of 0.2048 mV: that bench is left as it is.
