@@ -44,7 +44,7 @@ def status(spec, numbers):
 
 # what each bench simulates, for the source column
 EXTRACTED_BENCHES = ("mod_tt", "mod_dc", "mod_test_cm", "mod_test_dc", "noise", "ota1_gain", "settle",
-                     "offset", "ota1_range")
+                     "offset", "ota1_range", "hold")
 SOURCES = {
     "model": "model, parameters from block runs with the extracted int1",
     "logic": "RTL in Icarus",
