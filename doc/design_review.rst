@@ -218,7 +218,7 @@ the schematic unless it says extracted.
    * - K3
      - Nothing fails if the chopper does not chop: noise is a formula on a static .noise and the transients are noiseless.
      - high
-     - The noise bench reads cha and chb in every phase 2 of its clocked run and applies the chopped formula only if the state is steady and alternates; row chop_alternates; the stuck-divider fault. The offset row at chop = 1 does not catch it by itself: the unchopped offset of the 48u/2u pair also meets 1 mV (4 samples at tt: sigma 0.23 mV held, 0.19 mV chopped), so the alternation check is what catches a chopper that does not chop.
+     - The noise bench reads cha and chb in every phase 2 of its clocked run and applies the chopped formula only if the state is steady and alternates; row chop_alternates; the stuck-divider fault. The offset row at chop = 1 is not enough by itself: over the 40 mismatch samples the held chopper reads -1.14 to 0.93 mV at tt (mean -+ 3 sigma; -1.17 to 0.97 at ff_hot), only just over its 1 mV, so a chopper that does not chop may pass it on another draw, and the alternation check is what catches it.
      - chop_alternates, offset_chop, fault chopper_divider_stuck
      - fault caught by hand at tt: chop_alternates 0 and the noise figure back at the unchopped 14.52 uVrms
    * - K4

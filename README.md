@@ -164,11 +164,15 @@ and 370 CPU-minutes). The design review budgets 8 core-minutes a run and 200 CPU
 so neither budget is met; the attempts are in the note on the modulator run time and the item is
 on signoff/pending.
 
-Recorded runs outside CI are in doc/runs/: the crossings (twelve corners beyond the three of
-sign-off, on the schematic), the mismatch samples at the three corners with the comparator's
-offset (mean -1.2 mV, sigma 5.6 mV at tt), the model's stable input range at the three corners, the test mode at tt, the overload case at ss_cold (back to a clean 1/11 FS
-conversion 20 clocks after 64 clocks at 1.2 FS), and the switch on-resistance (DAC gate 3.79 kohm
-at vcm, 1.08 V, ss_cold, against 5).
+Recorded runs outside CI are in doc/runs/, each made again on the chopped extracted int1: the
+crossings (make crossings at commit b07b056: the twelve corners beyond the three of sign-off; every
+row met at every corner except OTA1's headroom target, missed at all fifteen, ota1_input_range at
+sf_hot and ff_hot_low, and ota1_pm at ss_hot_bcs, 58.5 deg), the offset row's mismatch samples at
+the three corners with the comparator's offset (make mismatch), the model's stable input range at
+the three corners (make stable-range), the test mode at tt and ff_hot (make test-mode: both rows
+met, no glitch), the overload case at ss_cold (make overload: back to a clean 1/11 FS conversion
+14 clocks after 64 clocks at 1.2 FS), and the switch on-resistance (DAC gate 3.79 kohm at vcm,
+1.08 V, ss_cold, against 5).
 
 ## Use
 
@@ -215,5 +219,5 @@ OPEN means that everything that fails is listed in `signoff/pending`, with its b
 | doc/design_review.rst | every finding of the design reviews: failing case, severity, fix, the test or run that answers it, and its result |
 | doc/test-logic.md | the test logic's ports, counting, reading sequence, benches and flow |
 | doc/notes/ | one note for each design failure met, with its cause and fix |
-| doc/runs/ | recorded runs outside CI: crossings, mismatch, overload, test mode at tt, switch on-resistance, OTA1 input range |
+| doc/runs/ | recorded runs outside CI: crossings, mismatch, overload, stable range, test mode at tt and ff_hot, switch on-resistance, OTA1 input range |
 | signoff/pending | every unmet row and every part not built yet |

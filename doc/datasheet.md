@@ -99,18 +99,27 @@ The count is 2048 (1 + x) for an input x in units of full scale, so 2048 at zero
 OTA1 carries two chopper quads, at the pair's gates and between its first and second stages, that
 toggle once a clock (fchop = 256 kHz) between p2d falling and p1 rising. Its offset and flicker
 noise are moved to fs/2, out of the band. The noise estimate through the chopper weights the
-density across C1 at the odd harmonics of fchop by (2/(k pi))^2. The figures below come from
-single bench runs at commit 458bc4b on the extracted int1 and are estimates from .noise.
+density across C1 at the odd harmonics of fchop by (2/(k pi))^2; it applies only where the noise
+bench's clocked run shows the chopper steady through every phase 2 and alternating between them
+(row chop_alternates), and the bench prints the unchopped figure beside it. Noise figures are
+estimates from .noise, on the extracted int1 (crossings record, make crossings at commit b07b056;
+the sign-off run gives the same at its three corners); offset figures are mean - 3 sigma to
+mean + 3 sigma of the offset bench's 40 mismatch samples (make mismatch at commit c31bcca), each
+sample run with the chopper toggling and again with it held straight.
 
-| figure | chop = 1 | chop = 0 | corner |
-|---|---|---|---|
-| input-referred noise, 0.5 Hz-2 kHz | 10.08 uVrms | 14.51 uVrms | tt |
-| in-band term of the density across C1 | 1.09 uVrms | 10.50 uVrms | tt |
-| offset, 3 sigma about the mean, 40 samples | -0.63 to 0.39 mV | printed by the offset bench as vos_unchopped_mv | tt |
-| break-before-make of the quads | 1.79 / 2.28 / 1.64 ns | | tt / ss_cold / ff_hot |
+| figure | chop | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| input-referred noise, 0.5 Hz-2 kHz (uVrms) | 1 | 10.08 | 9.40 | 11.49 |
+| | 0 | 14.51 | 13.86 | 16.09 |
+| in-band term of the density across C1 (uVrms) | 1 | 1.09 | 1.14 | 1.11 |
+| | 0 | 10.50 | 10.25 | 11.32 |
+| input-referred offset, 40 samples (mV) | 1 | -0.55 to 0.46 | -0.50 to 0.33 | -0.38 to 0.59 |
+| | 0 | -1.14 to 0.93 | -1.13 to 0.94 | -1.17 to 0.97 |
+| break-before-make of the quads (ns) | 1 | 1.79 | 2.28 | 1.64 |
 
-The performance table below is that of the unchopped design's last clean-clone sign-off; the
-records and plots of the chopped design are listed as open items.
+Across the fifteen corners of the crossings record the chopped noise estimate stays within 9.40
+to 11.90 uVrms, under the 12 uVrms stretch at each. The held output across a toggle (row
+chop_hold, u1 at +-1.7 FS) is in the table below.
 
 ## Performance
 
