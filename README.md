@@ -151,8 +151,8 @@ The modulator rows are 256-clock runs of the whole circuit from power-up, checke
 (architecture: a clean run). D may change only in the comparator's decision window, and each
 integrator's step must follow the loop equations within 0.02 FS. A clock that breaks either rule
 is thrown away with the rest of its piece and rerun from its saved state with tighter settings.
-The glitches rows count what comes back under two such reruns. The test-mode rows run at ss_cold,
-and `make test-mode` records tt and ff_hot.
+The glitches rows count what comes back under two such reruns. The test-mode rows are not in CI:
+`make test-mode` runs them at tt, ss_cold and ff_hot and records them (signoff/ophrel.toml says why).
 
 That run holds fourteen 256-clock modulator runs: mod_tt, mod_dc and the model bench's own run
 at three corners, the test-mode runs at two, and the rerun of the model bench at three corners
@@ -201,7 +201,7 @@ tests use, calls `make test` and prints its wall and CPU time. Other targets:
 | make stable-range | the model's DC input swept to +-1.1 FS and its SNDR against input level at tt, ss_cold and ff_hot, each from its own block runs, recorded in doc/runs/stable_range.md |
 | make plots | the datasheet's plots in doc/plots/, from the settle, bias_start and noise benches at tt and the record of make stable-range |
 | make model-blocks | the model's block parameters (OTA gains in their integrators, clip levels, comparator offset, noise) at tt, ss_cold and ff_hot, recorded in doc/runs/model_blocks.md |
-| make test-mode | the two test-mode runs at tt and ff_hot, which CI runs at ss_cold only, recorded in doc/runs/test_mode.md |
+| make test-mode | the two test-mode runs and their rows at tt, ss_cold and ff_hot, outside CI, recorded in doc/runs/test_mode.md |
 | make ron, make range | switch on-resistance and OTA1 input range, recorded in doc/runs/ |
 
 The project needs ngspice (45), the IHP SG13G2 PDK under `PDK_ROOT`, KLayout with the kit's

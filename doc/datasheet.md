@@ -253,9 +253,11 @@ The drawn first integrator, 398.9 x 340.8 um (`layout/int1_png.py`).
 
 ## Open items
 
-The specification's stretch rows are missed: SNDR reaches 79.2 to 80.0 dB against the stretch of
-80 dB, and the noise estimate 12.1 to 14.3 uVrms against 12, with OTA1's pair flicker noise the
-largest part. Beyond the three sign-off corners, OTA1's output stage runs out of headroom at the
--1.7 FS output at 85 C and 1.08 V, and its input range misses 60 dB at the sf process
-corner at 85 C and 1.08 V (57.2 dB). The list of open items, with the best figure of each, is
-signoff/pending.
+Beyond the three sign-off corners, OTA1 keeps less than the plan's 50 mV of vds above vdsat at the
++-1.7 FS swing at every corner of the crossings record (42 mV at tt, and in triode, down to
+-73 mV, at 85 C and 1.08 V), its input range misses 60 dB at sf and ff, 85 C, 1.08 V (54.2 and
+58.4 dB), and its phase margin is 58.5 deg at ss, 85 C, 1.08 V with fast passives. Sizing alone
+does not close the headroom; a level shift between the first and second stages does on the
+schematic but costs 4 to 8 dB of gain (note: OTA1 headroom). The settling step's overshoot comes
+from the second stage's class-A pull-up (note: int1's settling step); settle is met with margin.
+The list of open items, with the best figure of each, is signoff/pending.
