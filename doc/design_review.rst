@@ -29,14 +29,14 @@ the schematic unless it says extracted.
      - Estimate from the density across C1 in phase 2, plus its folded wideband part and
        2kT/(C1 OSR).
      - noise row at every corner; kT/C known-answer tests of the noise code
-     - met on the extracted int1: 12.80 / 12.12 / 14.26 uVrms at tt / ss_cold / ff_hot (limit 16); the 12 uVrms stretch is missed; known-answer tests pass
+     - met on the extracted int1, chopped: 10.08 / 9.40 / 11.49 uVrms at tt / ss_cold / ff_hot (limit 16), the 12 uVrms stretch met at every corner and at all fifteen crossings (at most 11.90); unchopped 14.51 / 13.86 / 16.09; known-answer tests pass
    * - R2
      - The slewing budget gave each Cc the whole tail current, so a 0.2 V step took twice as long
        as planned and the settle row failed at ss_cold.
      - high
      - Tail current of at least 2 Cc times the slew rate a side, at ss_cold's bias and Cc.
      - settle row, slewing and linear parts printed; bias from the bias block
-     - met on the extracted int1: 620.3 ns at ss_cold, 478.8 at tt, 363.6 at ff_hot (limit 700); int1_settle on int1 alone 621.5 / 479.8 / 364.7 ns
+     - met on the extracted int1: 529.5 ns at ss_cold, 395.0 at tt, 374.0 at ff_hot (limit 700); int1_settle on int1 alone 529.6 / 395.6 / 375.2 ns
    * - R3
      - AC and noise benches held in one phase had no DC path on the virtual grounds and cmc, so the
        operating point was a gmin solution or was set by a noisy bias resistor.
@@ -51,28 +51,28 @@ the schematic unless it says extracted.
      - medium
      - Place the second pole for phase 1's load and feedback; benches run both phases.
      - stab1, stab2 (the rows take the worse phase)
-     - met: OTA1 65.6 deg worst (ff_hot, with the extracted wiring as loads), common mode 55.2; OTA2 76.9 and 84.9 (limits 60 and 45)
+     - met: OTA1 64.65 deg worst (ff_hot, with the extracted wiring as loads), common mode 55.79; OTA2 76.9 and 84.85 (limits 60 and 45); in the crossings record OTA1 misses 60 deg at ss_hot_bcs (58.46, pending)
    * - R5
      - OTA1's gain was budgeted at typical, but the constant-gm bias raises the overdrive when hot
        and with low resistors.
      - medium
      - Design 66 dB at ff_hot.
      - ota1_gain row at every corner; the crossings record
-     - met: 71.11 dB at ff_hot, 73.54 at tt, 73.48 at ss_cold on the extracted int1; crossings 66.2 dB worst (sf_hot, schematic), none at ss_hot (pending)
+     - met: 68.70 dB at ff_hot, 71.70 at tt, 71.96 at ss_cold on the extracted int1; in the crossings record 62.03 dB worst (sf_hot) and a figure at every corner, ss_hot 68.28
    * - R6
      - The input common mode moves the virtual ground one for one, so a low tester level pushes
        OTA1's input above the PMOS pair's ceiling at ss_cold.
      - medium
      - Input and tester common mode within vcm +- 25 mV; OTA1's input range covers vcmi +- 50 mV.
      - ota1_input_range row; mod_test_dc at a tester common mode of vcm - 25 mV
-     - ota1_input_range met at the three corners; missed at the sf_hot crossing, 57.2 dB (pending); test_level_mode met at vcm - 25 mV
+     - ota1_input_range met at the three corners; missed at the sf_hot and ff_hot_low crossings, 54.16 and 58.39 dB (pending); test_level_mode met at vcm - 25 mV
    * - R7
      - Test mode never ran on transistors, and the logic could not see tsel.
      - high
      - mod_test on transistors (tsel = 0, then a 1/11 FS tester level through 1 kohm); the logic
        takes tsel and restarts its window.
      - test_offset_mode and test_level_mode rows; the logic bench
-     - met: test_offset_mode 0 and test_level_mode at most 2.0e-4 at ss_cold and ff_hot, no glitch; tt recorded by make test-mode-tt (0 and 3.6e-4, no glitch); logic bench: a tsel change alone, after done and in the middle of a window, restarts the window (done falls on the third falling edge, counts 2234 as the bench's own), failures 0
+     - met: test_offset_mode 0 and test_level_mode 2.0e-4 at ss_cold in the sign-off run of 1f06527, and 0 / 1.6e-4 and 3.6e-4 / 5.2e-4 at tt / ff_hot by make test-mode, no glitch (the test-mode runs have since left CI for make test-mode, pending test-mode-ci); logic bench: a tsel change alone, after done and in the middle of a window, restarts the window (done falls on the third falling edge, counts 2234 as the bench's own), failures 0
    * - R8
      - The count crossed from CLK to sclk unsynchronised.
      - high
@@ -84,20 +84,20 @@ the schematic unless it says extracted.
      - medium
      - Model DC sweep to +-1.1 FS; a transistor overload case at ss_cold.
      - make overload (transistors, recorded); make stable-range (model)
-     - transistor half recorded (make overload, ss_cold, schematic int1): back to a clean 1/11 FS conversion 20 clocks after the overload, 80 clipped clocks, no glitch; model half recorded (make stable-range, extracted int1's block parameters): the DC transfer stays within 0.01 from -1.0 to +1.0 FS at every corner, and both integrators stay within 1.7 FS, kick included, from -0.68 to +0.71 FS (tt, the narrowest); the datasheet states +-0.68 FS
+     - transistor half recorded (make overload, ss_cold, chopped extracted int1): back to a clean 1/11 FS conversion 14 clocks after the overload, 74 clipped clocks, no glitch; model half recorded (make stable-range, chopped extracted int1's block parameters): the DC transfer stays within 0.01 from -1.0 to +1.0 FS at every corner, and both integrators stay within 1.7 FS, kick included, from -0.66 to +0.70 FS (ff_hot and tt, the narrowest ends); the datasheet states +-0.66 FS
    * - R10
      - Switch on-resistance was checked at vcm + 0.2 V, but a transmission gate is weakest at
        mid-rail.
      - medium
      - Check at vcm, 1.08 V, ss_cold first; boost the gate if the overdrives sum to under 0.15 V.
      - make ron (recorded)
-     - DAC gate 3.79 kohm at vcm, 1.08 V, ss_cold (target 5, was 4.55 before its gates were widened), sampling gate 13.5 kohm (target 20); no gate boost needed
+     - DAC gate 3.79 kohm at vcm, 1.08 V, ss_cold (target 5, was 4.55 before its gates were widened), sampling gate 13.5 kohm (target 20), the same in the crossings record of the chopped design; no gate boost needed
    * - R11
      - CI time was not budgeted for about thirteen 256-clock transistor modulator transients.
      - medium
      - Each run within 8 core-minutes, measured at ss_cold.
      - the measured time of one modulator run, in the README
-     - not met: each 256-clock modulator run took 14 to 16 CPU-minutes in the sign-off run of be0f73e (13.6 to 13.8 alone), from 42-44 with the bulk at chgtol 1e-17; the attempts are recorded in the note on the modulator run time (pending)
+     - not met: each 256-clock modulator run of the chopped design took 23.8 to 25.2 minutes beside the others in the sign-off run of 9917a0f (16.0 for mod_dc at ss_cold alone), against 8; the attempts are recorded in the note on the modulator run time (pending run-time)
    * - T1
      - With sclk stopped between two test-mode readings, both synchroniser flops on the sclk side
        still hold 1 when done rises again, so the second reading shifts out stale or empty bits.
@@ -124,7 +124,7 @@ the schematic unless it says extracted.
        integrator steps on the loop equations within 0.02 FS); a glitched piece is thrown away
        and rerun from its saved state with tightened settings; a glitch that comes back fails.
      - glitch rows of every modulator bench at every corner; dc_mean at ff_hot
-     - met: zero glitches and zero wrong decisions in every modulator run at every corner, no tight rerun needed; dc_mean 3.6e-4 at every corner
+     - met: zero glitches and zero wrong decisions in every modulator run at every corner, no tight rerun needed; dc_mean 2.0e-4 / 5.2e-4 / 5.2e-4 at tt / ss_cold / ff_hot
    * - F2
      - Two document folders and two review tables: a reader had to join them to see a finding,
        its test and its result.
@@ -149,7 +149,7 @@ the schematic unless it says extracted.
      - At least 15% margin on every row at the three corners before the layout; crossings run
        before the corners count as closed.
      - every row at the three corners; make ron; make crossings
-     - int2_settle 571.9 ns at ss_cold (was 644.4), DAC gate 3.79 kohm (was 4.55); missed: noise at ff_hot (11% margin), extracted settle at ss_cold (11%), OTA1 xm6 headroom (pending); crossings recorded
+     - int2_settle 571.9 ns at ss_cold (was 644.4), DAC gate 3.79 kohm (was 4.55), settle 529.5 ns at ss_cold; under 15%: sndr (5.5 to 6.4% in dB), ota1_pm at tt and ff_hot (14.4 and 7.7%), ota1_gain and chop_hold at ff_hot (14.5 and 14.7%), OTA1 headroom at every crossing (pending margins, crossing-ota1-headroom); crossings recorded
    * - F5
      - int2's C1' switching onto u1 at the start of phase 1 kicks OTA1's output by about 0.1 V, so
        the continuous u1 reaches 1.7 FS near 0.65 FS of input rather than 0.8 FS.
@@ -157,11 +157,11 @@ the schematic unless it says extracted.
      - The model's clip level, the overload case and the stable input range take the continuous
        peak; the swing rows already do.
      - make overload (continuous peaks printed); make model-blocks (clip levels)
-     - make overload prints the continuous peaks: u1 1.12 V and u2 1.08 V (2.8 and 2.7 FS) while overloaded at ss_cold;
-       make model-blocks (the model's block runs): the model clips int1 at its stop less the kick, 2.55 FS at
-       ss_cold (1.06 V less 41 mV), 2.76 at tt, 2.83 at ff_hot; int2 at 2.61-2.96 FS; make stable-range
-       holds each integrator's sampled peak plus its kick (0.10 to 0.13 FS on u1) within 1.7 FS, which
-       sets the stable input range at +-0.68 FS
+     - make overload on the chopped extracted int1 prints the continuous peaks: u1 1.11 V and u2 1.08 V (2.8 and 2.7 FS) while overloaded at ss_cold;
+       make stable-range (the chopped design's block runs): the model clips int1 at its stop less the kick, 2.51 FS at
+       ss_cold, 2.64 at tt, 2.68 at ff_hot; int2 at 2.61-2.96 FS; it holds each integrator's sampled peak plus its
+       kick (0.13 to 0.14 FS on u1) within 1.7 FS, which sets the stable input range at +-0.66 FS
+       (make model-blocks, with the same block runs, was not rerun on the chopped design)
    * - L1
      - With int1's layout key, the noise bench looked for capacitors between nets named exactly
        tp/bp and tn/bn, which the flat extracted netlist names xnet_tp and xnet_bp, so the noise
@@ -177,7 +177,7 @@ the schematic unless it says extracted.
      - Charge tolerance 1e-15 for the bulk of each run, with the clean-run check rerunning a
        flipped clock tightly; the test-mode rows at the two extreme corners, tt by a make target.
      - the CPU time that .ci/run prints
-     - not met: .ci/run took 241.9 CPU-minutes (64.2 minutes on 8 cores) with fourteen modulator runs, the model bench's and its fault's included, from 370 with eight runs before; chgtol 1e-15 flipped the latch, so the bulk runs at the default tolerance with a paced 100-200 ps step across the clock edges and the p1 and p2 rises (pending, three attempts recorded)
+     - met: .ci/run on a clean clone of 9917a0f took 195.3 CPU-minutes and 31.7 minutes on 8 cores, with six modulator runs (mod_tt, mod_dc at three corners) and the model's block runs; with the test-mode runs at ss_cold too (1f06527) it took 211.8 and 35.5, so they moved to make test-mode (pending test-mode-ci)
    * - L3
      - Splicing one clean rerun clock into a trajectory that went on from the wrong state leaves
        the glitch's error in the bits (0.00549 instead of 4.3e-5).
@@ -185,7 +185,7 @@ the schematic unless it says extracted.
      - A glitched piece is thrown away from the glitched clock on; the run goes on from the
        rerun's end state, each piece checked before the next.
      - dc_mean at ff_hot; the clean-run check's tests
-     - met: dc_mean 3.6e-4 at ff_hot, as at tt and ss_cold; model_agree 4.7e-4 / 4.7e-4 / 3.2e-4 at tt / ss_cold / ff_hot (limit 0.005), no glitch in the model bench's own runs; the check's tests pass
+     - met: dc_mean 5.2e-4 at ff_hot, 2.0e-4 at tt, 5.2e-4 at ss_cold; model_agree 3.2e-4 / 6.3e-4 / 4.7e-4 at tt / ss_cold / ff_hot (limit 0.005), read from mod_dc since review K4; the check's tests pass
    * - L4
      - A smaller maximum step does not bound the single accepted step in which a latch node of
        2-3 fC flips under the charge tolerance, so a numerical flip can recur.
@@ -202,37 +202,37 @@ the schematic unless it says extracted.
      - Apply the step rule only while neither integrator is within 0.05 FS of its clip; clipped
        clocks are a figure of their own.
      - make overload; the clean-run check's tests
-     - make overload: 80 clipped clocks counted apart, 0 glitches; the tests of the check count a clipped stretch as clipped, not as a glitch
+     - make overload on the chopped extracted int1: 74 clipped clocks counted apart, 0 glitches; the tests of the check count a clipped stretch as clipped, not as a glitch
    * - K1
      - An output chopper at OTA1's outputs lets Cc's held charge drag u1 at each toggle, and C2 carries a 0.6 V kick onto the virtual ground at ss_cold with u1 at +1.7 FS.
      - high
      - The output quad sits at the first stage's outputs (d1n, d1p), ahead of the second stage's gates (e1n, e1p) and the Miller network, so OTA1's outputs never reverse.
      - hold row at +-1.7 FS at ss_cold and ff_hot
-     - met: chop_hold 0.205 mV at ss_cold and 0.341 mV at ff_hot, u1 at +-0.676 V (signoff sim of the hold bench on the extracted int1; the alternating part, offset reversal and dac coupling, is 2.45 and 3.13 mV); the modulator runs at chop = 1 are clean clock by clock (mod_dc at ss_cold: 0 glitches, 0 wrong decisions)
+     - met: chop_hold 0.205 mV at ss_cold and 0.341 mV at ff_hot, u1 at +-0.676 V (the alternating part, offset reversal and DAC coupling, is 2.45 and 3.13 mV); the modulator runs at chop = 1 are clean clock by clock (0 glitches, 0 wrong decisions in every run)
    * - K2
      - Cutting OTA1's current with its gm breaks settling, since half the ss_cold settle is slewing.
      - high
      - OTA1 keeps its tail and second stage; the pair goes from 48u/4u to 48u/2u, which halves its gate on each virtual ground and keeps gm1.
      - settle and noise rows
-     - int1_settle 529.6 ns at ss_cold extracted (620.3 before; clean-clone run of 458bc4b); chopped noise 10.08 uVrms at tt extracted
+     - int1_settle 529.6 ns at ss_cold extracted (620.3 before), settle 529.5; chopped noise 10.08 / 9.40 / 11.49 uVrms; ota1_gain 68.70 dB at ff_hot, the least of the three corners (target 66); sndr 80.87 / 80.87 / 80.17 dB (stretch 80)
    * - K3
      - Nothing fails if the chopper does not chop: noise is a formula on a static .noise and the transients are noiseless.
      - high
      - The noise bench reads cha and chb in every phase 2 of its clocked run and applies the chopped formula only if the state is steady and alternates; row chop_alternates; the stuck-divider fault. The offset row at chop = 1 is not enough by itself: over the 40 mismatch samples the held chopper reads -1.14 to 0.93 mV at tt (mean -+ 3 sigma; -1.17 to 0.97 at ff_hot), only just over its 1 mV, so a chopper that does not chop may pass it on another draw, and the alternation check is what catches it.
      - chop_alternates, offset_chop, fault chopper_divider_stuck
-     - fault caught by hand at tt: chop_alternates 0 and the noise figure back at the unchopped 14.52 uVrms
+     - chop_alternates 1 at every corner and all fifteen crossings; fault chopper_divider_stuck caught on chop_alternates in the sign-off run; offset_chop -0.55 to 0.46 mV at tt, and at most 0.59 mV at ss_cold and ff_hot (make mismatch)
    * - K4
      - The locked model_agree row named the model bench, whose transistor run was to go.
      - high
      - model_agree reads mod_dc.agree; mod_dc runs the block parameters and the model at 1/11 FS beside its transistor run; decisions_model and glitches_model are gone.
      - signoff lock; model_agree
-     - mod_dc at ss_cold on the chopped extracted int1: agree 6.3e-4, err 5.2e-4
+     - model_agree from mod_dc: 3.2e-4 / 6.3e-4 / 4.7e-4 at tt / ss_cold / ff_hot; decisions_dc and glitches_dc 0 at every corner
    * - K5
      - The CI budget priced the new runs at the old cost.
      - medium
      - One chopped ss_cold run timed first; the pacer covers the chopper's gap at a 300 ps bound; eight modulator runs remain.
      - CPU time printed by .ci/run
-     - one chopped mod_dc at ss_cold: 16.0 minutes for the conversion and about 2.5 for its block runs; the whole CI time is on the pending list until a clean-clone run records it
+     - .ci/run on a clean clone: 211.8 CPU-minutes and 35.5 minutes with the test-mode runs at ss_cold (1f06527), over both budgets; 195.3 and 31.7 once they moved to make test-mode (9917a0f); one chopped mod_dc at ss_cold alone: 16.0 minutes for the conversion and about 2.5 for its block runs
    * - V1
      - The settle step overshoots by a quarter of the step and then creeps its last 0.8%.
      - medium
@@ -250,15 +250,15 @@ the schematic unless it says extracted.
      - medium
      - sndr_db from the mean powers of eight fixed seeds; a known-answer test that white input noise of known power lands within 0.3 dB of its SNR.
      - sndr rows; tests of ophrel/sndr.py
-     - tests pass; 79.21 dB at tt on the unchopped int1 (seeds alone 78.42 to 79.71)
+     - tests pass; on the chopped extracted int1 sndr 80.87 / 80.87 / 80.17 dB at tt / ss_cold / ff_hot from the mean powers of eight seeds (79.21 dB at tt on the unchopped int1, its seeds alone 78.42 to 79.71)
    * - V4
      - CI took twice its aim, with the model bench duplicating mod_dc's run.
      - medium
      - As K4: one transistor run at 1/11 FS a corner, and the model-moving fault on short runs.
      - CPU time printed by .ci/run
-     - see K5
+     - as K5: 195.3 CPU-minutes and 31.7 minutes (9917a0f), from 241.9 and 64.2 with fourteen modulator runs (be0f73e); the model-moving fault became the stuck chopper divider, caught on chop_alternates
 
-Results of R1 to L5 are from the sign-off run that .ci/run made on a clean clone of commit be0f73e (2026-12-24), verdicts SIGNOFF PASS for both configurations, unless the row names a recorded run. Results of K1 to V4 are from single bench runs (signoff sim) on the chopped design at commit 458bc4b, as each row says.
+Results are from the sign-off run that .ci/run made on a clean clone of commit 9917a0f (2026-12-25), verdicts SIGNOFF PASS for int1 and ophrel, on the chopped design, unless the row names another run: the recorded runs (make crossings, make mismatch, make overload, make stable-range, make test-mode), the clean-clone run of 1f06527 for the test mode at ss_cold and the CI time with it, bench runs by signoff sim for K1's alternating part and V1, and the unchopped figures kept for comparison.
 
 Checked and not taken: one reviewer of the plan expected the 40 mismatch samples of the offset
 row to run at every corner in CI. The sign-off command runs a row with samples at the typical

@@ -77,46 +77,43 @@ axis, joined by mirrored metal trunks on both sides.
 
 ## Results
 
-The table below is that of the last clean-clone sign-off of the unchopped design. The chopped
-design's figures read so far, each from one `signoff sim` bench run at commit 458bc4b on the
-extracted int1, are: noise 10.08 uVrms chopped and 14.51 unchopped at tt (chop_alternates 1);
-ota1_gain 71.70 dB, ota1_pm 68.66 deg and ota1_cm_pm 58.03 deg at tt; offset at chop = 1 within
--0.63 to 0.39 mV (3 sigma of 40 samples at tt); mod_dc at ss_cold err 5.2e-4, agree 6.3e-4, 0
-wrong decisions and 0 glitches; chopper break-before-make 1.79 / 2.28 / 1.64 ns at tt / ss_cold /
-ff_hot; int1_settle 395.6 / 529.6 / 375.2 ns (int1 configuration, SIGNOFF PASS, in a clean-clone run of
-.ci/run at commit 458bc4b).
-What is still open is listed in signoff/pending.
+The figures of the table come from the `signoff run` of every configuration in signoff/ that
+`.ci/run` made on a clean clone of commit 9917a0f (2026-12-25, verdicts SIGNOFF PASS for int1 and
+SIGNOFF PASS for ophrel, 37 of 37 rows and 3 of 3 planted faults), on the chopped design at chop =
+1, and the table was printed from those runs' `spec/values.csv` by `doc/results_table.py`. Every
+row of the specification is met at every corner, the stretch rows sndr and noise included. What is
+still open is listed in signoff/pending.
 
-The figures of the table come from the `signoff run` of every configuration in signoff/ that `.ci/run` made on
-a clean clone of commit be0f73e (2026-12-24, verdicts SIGNOFF PASS for int1 and SIGNOFF PASS for
-ophrel), and the table was printed from those runs' `spec/values.csv` by `doc/results_table.py`.
 The source column says what was simulated. "Extracted int1" is Magic's netlist of the drawn first
 integrator, with its one-finger devices joined as in the schematic (note: modulator runs on the
 extracted int1 ran at half speed), in every bench that holds int1; the other blocks are
 schematics. stab1 opens the loop between OTA1 and its network, so it runs the schematic's int1net
 and ota1 with the drawn block's extracted wiring capacitance as explicit loads. The model rows come
-from the model bench: block runs at the corner give the model its parameters, the model gives the
-SNDR of a -6 dBFS tone over 65536 clocks, and its mean at 1/11 FS is held against the bench's own
-256-clock transistor run. The offset row is the mean -3 sigma to mean +3 sigma of 40 mismatch
-samples at tt. The logic rows have no analog corner.
+from block runs at each corner, which give the model its parameters; the model gives the SNDR of a
+-6 dBFS tone over 65536 clocks from the mean noise power of eight seeds, and mod_dc holds its mean
+at 1/11 FS against its own 256-clock transistor run (model_agree). The noise rows are estimates
+from .noise through the chopper (the datasheet's chopper section). The
+offset rows are the mean -3 sigma to mean +3 sigma of 40 mismatch samples at tt; make mismatch
+records them at ss_cold and ff_hot too. The logic rows have no analog corner. The test-mode rows
+are recorded by make test-mode, not in CI.
 
 | row | limit | unit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| sndr | >= 76 | dB | 79.22 | 79.95 | 79.74 | model, parameters from block runs with the extracted int1 | met |
-| sndr_stretch | >= 80 | dB | 79.22 | 79.95 | 79.74 | model, parameters from block runs with the extracted int1 | missed (stretch) |
-| model_agree | <= 0.005 |  | 0.000474 | 0.000474 | 0.000316 | model and its own transistor run (extracted int1) | met |
-| noise | <= 16 | uVrms | 12.8 | 12.12 | 14.26 | extracted int1, other blocks schematic | met |
-| noise_stretch | <= 12 | uVrms | 12.8 | 12.12 | 14.26 | extracted int1, other blocks schematic | missed (stretch) |
-| ota1_gain | >= 60 | dB | 73.54 | 73.48 | 71.11 | extracted int1, other blocks schematic | met |
-| settle | <= 700 | ns | 478.8 | 620.3 | 363.6 | extracted int1, other blocks schematic | met |
-| dc_mean | <= 0.01 |  | 0.000359 | 0.000359 | 0.000359 | extracted int1, other blocks schematic | met |
-| function_tt | <= 0.01 |  | 0.001422 |  |  | extracted int1, other blocks schematic | met |
-| swing1 | <= 0.68 | V | 0.6064 |  |  | extracted int1, other blocks schematic | met |
-| swing2 | <= 0.68 | V | 0.3881 |  |  | extracted int1, other blocks schematic | met |
-| power | <= 260 | uW | 95.03 |  |  | extracted int1, other blocks schematic | met |
-| offset | >= -6 and <= 6 | mV | -1.041 to 0.8678 |  |  | extracted int1, other blocks schematic | met |
-| ota1_pm | >= 60 | deg | 70.59 | 74.46 | 65.61 | schematic, extracted wiring as loads | met |
-| ota1_cm_pm | >= 45 | deg | 57.52 | 59.02 | 55.16 | schematic, extracted wiring as loads | met |
+| sndr | >= 76 | dB | 80.87 | 80.87 | 80.17 | model, parameters from block runs with the extracted int1 | met |
+| sndr_stretch | >= 80 | dB | 80.87 | 80.87 | 80.17 | model, parameters from block runs with the extracted int1 | met (stretch) |
+| model_agree | <= 0.005 |  | 0.000316 | 0.000632 | 0.000474 | model and mod_dc's transistor run (extracted int1) | met |
+| noise | <= 16 | uVrms | 10.08 | 9.399 | 11.49 | extracted int1, other blocks schematic | met |
+| noise_stretch | <= 12 | uVrms | 10.08 | 9.399 | 11.49 | extracted int1, other blocks schematic | met (stretch) |
+| ota1_gain | >= 60 | dB | 71.7 | 71.96 | 68.7 | extracted int1, other blocks schematic | met |
+| settle | <= 700 | ns | 395 | 529.5 | 374 | extracted int1, other blocks schematic | met |
+| dc_mean | <= 0.01 |  | 0.000201 | 0.000517 | 0.000517 | extracted int1, other blocks schematic | met |
+| function_tt | <= 0.01 |  | 0.002212 |  |  | extracted int1, other blocks schematic | met |
+| swing1 | <= 0.68 | V | 0.5494 |  |  | extracted int1, other blocks schematic | met |
+| swing2 | <= 0.68 | V | 0.3472 |  |  | extracted int1, other blocks schematic | met |
+| power | <= 260 | uW | 94.87 |  |  | extracted int1, other blocks schematic | met |
+| offset | >= -6 and <= 6 | mV | -0.5462 to 0.4597 |  |  | extracted int1, other blocks schematic | met |
+| ota1_pm | >= 60 | deg | 68.66 | 70.38 | 64.65 | schematic, extracted wiring as loads | met |
+| ota1_cm_pm | >= 45 | deg | 58.03 | 59.36 | 55.79 | schematic, extracted wiring as loads | met |
 | ota2_pm | >= 60 | deg | 81.17 | 86.19 | 76.9 | schematic | met |
 | ota2_cm_pm | >= 45 | deg | 87.44 | 88.3 | 84.85 | schematic | met |
 | bias_startup | <= 20 | us | 0.06408 | 0.2645 | 0.03536 | schematic | met |
@@ -125,27 +122,23 @@ samples at tt. The logic rows have no analog corner.
 | flow_setup | >= 0 | ns | 14.08 |  |  | routed logic, OpenROAD | met |
 | flow_hold | >= 0 | ns | 0.1198 |  |  | routed logic, OpenROAD | met |
 | flow_drc | <= 0 |  | 0 |  |  | routed logic, OpenROAD | met |
-| test_offset_mode | <= 0.01 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
-| test_level_mode | <= 0.01 |  |  | 4.3e-05 | 0.000201 | extracted int1, other blocks schematic | met |
 | decisions_dc | <= 0 |  | 0 | 0 | 0 | extracted int1, other blocks schematic | met |
 | decisions_tt | <= 0 |  | 0 |  |  | extracted int1, other blocks schematic | met |
-| decisions_test_cm | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
-| decisions_test_dc | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
 | glitches_dc | <= 0 |  | 0 | 0 | 0 | extracted int1, other blocks schematic | met |
 | glitches_tt | <= 0 |  | 0 |  |  | extracted int1, other blocks schematic | met |
-| glitches_test_cm | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
-| glitches_test_dc | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
-| decisions_model | <= 0 |  | 0 | 0 | 0 | model and its own transistor run (extracted int1) | met |
-| glitches_model | <= 0 |  | 0 | 0 | 0 | model and its own transistor run (extracted int1) | met |
 | ota1_input_range | >= 1 |  | 1 | 1 | 1 | extracted int1, other blocks schematic | met |
 | int2_settle | <= 700 | ns | 415.8 | 571.9 | 280.5 | schematic | met |
 | comparator_time | <= 50 | ns | 0.698 | 1.822 | 0.402 | schematic | met |
 | comparator_right | >= 1 |  | 1 | 1 | 1 | schematic | met |
-| phase_gap | >= 5 | ns | 12.76 | 14.62 | 12.8 | schematic | met |
+| phase_gap | >= 5 | ns | 12.79 | 14.67 | 12.82 | schematic | met |
 | phase_gap_max | <= 30 | ns | 13.42 | 15.64 | 13.3 | schematic | met |
-| early_switch | >= 3 and <= 8 | ns | 4.23 | 5.068 | 4.099 | schematic | met |
+| early_switch | >= 3 and <= 8 | ns | 4.23 | 5.067 | 4.099 | schematic | met |
+| chop_alternates | >= 1 |  | 1 | 1 | 1 | extracted int1, other blocks schematic | met |
+| offset_chop | >= -1 and <= 1 | mV | -0.5462 to 0.4597 |  |  | extracted int1, other blocks schematic | met |
+| chop_hold | <= 0.4 | mV |  | 0.2048 | 0.3412 | extracted int1, other blocks schematic | met |
+| chop_break_before_make | >= 1 | ns | 1.79 | 2.276 | 1.64 | schematic | met |
 | clock_gating | >= 1 |  | 1 | 1 | 1 | schematic | met |
-| int1_settle | <= 700 | ns | 479.8 | 621.5 | 364.7 | extracted int1 alone | met |
+| int1_settle | <= 700 | ns | 395.6 | 529.6 | 375.2 | extracted int1 alone | met |
 
 The modulator rows are 256-clock runs of the whole circuit from power-up, checked clock by clock
 (architecture: a clean run). D may change only in the comparator's decision window, and each
@@ -154,15 +147,16 @@ is thrown away with the rest of its piece and rerun from its saved state with ti
 The glitches rows count what comes back under two such reruns. The test-mode rows are not in CI:
 `make test-mode` runs them at tt, ss_cold and ff_hot and records them (signoff/ophrel.toml says why).
 
-That run holds fourteen 256-clock modulator runs: mod_tt, mod_dc and the model bench's own run
-at three corners, the test-mode runs at two, and the rerun of the model bench at three corners
-under its planted fault. Each took 14 to 16 minutes beside the others, with no tight rerun, and
-the whole of `.ci/run` took 64.2 minutes and 241.9 CPU-minutes. The bulk of each run takes the
-default charge tolerance, with the step held to 100 ps across the CLK edges and p1's rise, 200 ps
-across p2's rise and 20 ns elsewhere (before: 1e-17 with 20 ps breakpoints, 42-44 minutes a run
-and 370 CPU-minutes). The design review budgets 8 core-minutes a run and 200 CPU-minutes for CI,
-so neither budget is met; the attempts are in the note on the modulator run time and the item is
-on signoff/pending.
+That run holds six 256-clock modulator runs: mod_tt at tt and mod_dc at three corners, each of
+the latter beside its block runs and the model, and the model bench's block runs at three corners.
+Each modulator run took 23 to 25 minutes beside the others, with no tight rerun, and the whole of
+`.ci/run` took 31.7 minutes on 8 cores and 195.3 CPU-minutes, against the 35 minutes and 200
+CPU-minutes of its budget (the same run with the two test-mode runs at ss_cold, on a clean clone of
+commit 1f06527, took 35.5 minutes and 211.8 CPU-minutes, which is why they left CI). The bulk of
+each run takes the default charge tolerance, with the step held to 100 ps across the CLK edges and
+p1's rise, 200 ps across p2's rise, 300 ps over the gap between the CLK rise and p1's rise that
+holds the chopper's toggle, and 20 ns elsewhere. The design review
+also budgets 8 core-minutes a modulator run, which is not met (pending run-time).
 
 Recorded runs outside CI are in doc/runs/, each made again on the chopped extracted int1: the
 crossings (make crossings at commit b07b056: the twelve corners beyond the three of sign-off; every

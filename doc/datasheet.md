@@ -124,30 +124,32 @@ chop_hold, u1 at +-1.7 FS) is in the table below.
 ## Performance
 
 Every row of the specification and of the project at every corner, from the sign-off run of CI on
-a clean clone of commit be0f73e (2026-12-24), printed by `doc/results_table.py` from that run's
-values. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V,
-85 C, fast passives). The source column says whether a figure comes from the model, the schematic
-or the extracted first integrator. The noise figures are estimates from `.noise`, since ngspice has
-no periodic noise analysis: the density across C1 in phase 2, in band and folded, plus the
-sampling network's 2kT/C.
+a clean clone of commit 9917a0f (2026-12-25, SIGNOFF PASS for int1 and ophrel), printed by
+`doc/results_table.py` from that run's values, on the chopped design at chop = 1. The corners are
+tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
+The source column says whether a figure comes from the model, the schematic or the extracted first
+integrator. The noise figures are estimates from `.noise`, since ngspice has no periodic noise
+analysis: the density across C1 in phase 2, in band through the chopper and folded, plus the
+sampling network's 2kT/C. The test-mode rows are recorded by make test-mode at the three corners
+(the record of the test mode in doc/runs/).
 
 | row | limit | unit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| sndr | >= 76 | dB | 79.22 | 79.95 | 79.74 | model, parameters from block runs with the extracted int1 | met |
-| sndr_stretch | >= 80 | dB | 79.22 | 79.95 | 79.74 | model, parameters from block runs with the extracted int1 | missed (stretch) |
-| model_agree | <= 0.005 |  | 0.000474 | 0.000474 | 0.000316 | model and its own transistor run (extracted int1) | met |
-| noise | <= 16 | uVrms | 12.8 | 12.12 | 14.26 | extracted int1, other blocks schematic | met |
-| noise_stretch | <= 12 | uVrms | 12.8 | 12.12 | 14.26 | extracted int1, other blocks schematic | missed (stretch) |
-| ota1_gain | >= 60 | dB | 73.54 | 73.48 | 71.11 | extracted int1, other blocks schematic | met |
-| settle | <= 700 | ns | 478.8 | 620.3 | 363.6 | extracted int1, other blocks schematic | met |
-| dc_mean | <= 0.01 |  | 0.000359 | 0.000359 | 0.000359 | extracted int1, other blocks schematic | met |
-| function_tt | <= 0.01 |  | 0.001422 |  |  | extracted int1, other blocks schematic | met |
-| swing1 | <= 0.68 | V | 0.6064 |  |  | extracted int1, other blocks schematic | met |
-| swing2 | <= 0.68 | V | 0.3881 |  |  | extracted int1, other blocks schematic | met |
-| power | <= 260 | uW | 95.03 |  |  | extracted int1, other blocks schematic | met |
-| offset | >= -6 and <= 6 | mV | -1.041 to 0.8678 |  |  | extracted int1, other blocks schematic | met |
-| ota1_pm | >= 60 | deg | 70.59 | 74.46 | 65.61 | schematic, extracted wiring as loads | met |
-| ota1_cm_pm | >= 45 | deg | 57.52 | 59.02 | 55.16 | schematic, extracted wiring as loads | met |
+| sndr | >= 76 | dB | 80.87 | 80.87 | 80.17 | model, parameters from block runs with the extracted int1 | met |
+| sndr_stretch | >= 80 | dB | 80.87 | 80.87 | 80.17 | model, parameters from block runs with the extracted int1 | met (stretch) |
+| model_agree | <= 0.005 |  | 0.000316 | 0.000632 | 0.000474 | model and mod_dc's transistor run (extracted int1) | met |
+| noise | <= 16 | uVrms | 10.08 | 9.399 | 11.49 | extracted int1, other blocks schematic | met |
+| noise_stretch | <= 12 | uVrms | 10.08 | 9.399 | 11.49 | extracted int1, other blocks schematic | met (stretch) |
+| ota1_gain | >= 60 | dB | 71.7 | 71.96 | 68.7 | extracted int1, other blocks schematic | met |
+| settle | <= 700 | ns | 395 | 529.5 | 374 | extracted int1, other blocks schematic | met |
+| dc_mean | <= 0.01 |  | 0.000201 | 0.000517 | 0.000517 | extracted int1, other blocks schematic | met |
+| function_tt | <= 0.01 |  | 0.002212 |  |  | extracted int1, other blocks schematic | met |
+| swing1 | <= 0.68 | V | 0.5494 |  |  | extracted int1, other blocks schematic | met |
+| swing2 | <= 0.68 | V | 0.3472 |  |  | extracted int1, other blocks schematic | met |
+| power | <= 260 | uW | 94.87 |  |  | extracted int1, other blocks schematic | met |
+| offset | >= -6 and <= 6 | mV | -0.5462 to 0.4597 |  |  | extracted int1, other blocks schematic | met |
+| ota1_pm | >= 60 | deg | 68.66 | 70.38 | 64.65 | schematic, extracted wiring as loads | met |
+| ota1_cm_pm | >= 45 | deg | 58.03 | 59.36 | 55.79 | schematic, extracted wiring as loads | met |
 | ota2_pm | >= 60 | deg | 81.17 | 86.19 | 76.9 | schematic | met |
 | ota2_cm_pm | >= 45 | deg | 87.44 | 88.3 | 84.85 | schematic | met |
 | bias_startup | <= 20 | us | 0.06408 | 0.2645 | 0.03536 | schematic | met |
@@ -156,31 +158,27 @@ sampling network's 2kT/C.
 | flow_setup | >= 0 | ns | 14.08 |  |  | routed logic, OpenROAD | met |
 | flow_hold | >= 0 | ns | 0.1198 |  |  | routed logic, OpenROAD | met |
 | flow_drc | <= 0 |  | 0 |  |  | routed logic, OpenROAD | met |
-| test_offset_mode | <= 0.01 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
-| test_level_mode | <= 0.01 |  |  | 4.3e-05 | 0.000201 | extracted int1, other blocks schematic | met |
 | decisions_dc | <= 0 |  | 0 | 0 | 0 | extracted int1, other blocks schematic | met |
 | decisions_tt | <= 0 |  | 0 |  |  | extracted int1, other blocks schematic | met |
-| decisions_test_cm | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
-| decisions_test_dc | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
 | glitches_dc | <= 0 |  | 0 | 0 | 0 | extracted int1, other blocks schematic | met |
 | glitches_tt | <= 0 |  | 0 |  |  | extracted int1, other blocks schematic | met |
-| glitches_test_cm | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
-| glitches_test_dc | <= 0 |  |  | 0 | 0 | extracted int1, other blocks schematic | met |
-| decisions_model | <= 0 |  | 0 | 0 | 0 | model and its own transistor run (extracted int1) | met |
-| glitches_model | <= 0 |  | 0 | 0 | 0 | model and its own transistor run (extracted int1) | met |
 | ota1_input_range | >= 1 |  | 1 | 1 | 1 | extracted int1, other blocks schematic | met |
 | int2_settle | <= 700 | ns | 415.8 | 571.9 | 280.5 | schematic | met |
 | comparator_time | <= 50 | ns | 0.698 | 1.822 | 0.402 | schematic | met |
 | comparator_right | >= 1 |  | 1 | 1 | 1 | schematic | met |
-| phase_gap | >= 5 | ns | 12.76 | 14.62 | 12.8 | schematic | met |
+| phase_gap | >= 5 | ns | 12.79 | 14.67 | 12.82 | schematic | met |
 | phase_gap_max | <= 30 | ns | 13.42 | 15.64 | 13.3 | schematic | met |
-| early_switch | >= 3 and <= 8 | ns | 4.23 | 5.068 | 4.099 | schematic | met |
+| early_switch | >= 3 and <= 8 | ns | 4.23 | 5.067 | 4.099 | schematic | met |
+| chop_alternates | >= 1 |  | 1 | 1 | 1 | extracted int1, other blocks schematic | met |
+| offset_chop | >= -1 and <= 1 | mV | -0.5462 to 0.4597 |  |  | extracted int1, other blocks schematic | met |
+| chop_hold | <= 0.4 | mV |  | 0.2048 | 0.3412 | extracted int1, other blocks schematic | met |
+| chop_break_before_make | >= 1 | ns | 1.79 | 2.276 | 1.64 | schematic | met |
 | clock_gating | >= 1 |  | 1 | 1 | 1 | schematic | met |
-| int1_settle | <= 700 | ns | 479.8 | 621.5 | 364.7 | extracted int1 alone | met |
+| int1_settle | <= 700 | ns | 395.6 | 529.6 | 375.2 | extracted int1 alone | met |
 
 ## Power
 
-The whole modulator draws 95.0 uW from a 1.2 V supply at tt while converting (row power, the mean
+The whole modulator draws 94.9 uW from a 1.2 V supply at tt while converting (row power, the mean
 over clocks 33 to 256 of a -1/2 FS conversion), against the specification's 260 uW. The test logic is not included.
 
 ## Stable input range
