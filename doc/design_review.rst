@@ -158,10 +158,10 @@ the schematic unless it says extracted.
        peak; the swing rows already do.
      - make overload (continuous peaks printed); make model-blocks (clip levels)
      - make overload on the chopped extracted int1 prints the continuous peaks: u1 1.11 V and u2 1.08 V (2.8 and 2.7 FS) while overloaded at ss_cold;
-       make stable-range (the chopped design's block runs): the model clips int1 at its stop less the kick, 2.51 FS at
-       ss_cold, 2.64 at tt, 2.68 at ff_hot; int2 at 2.61-2.96 FS; it holds each integrator's sampled peak plus its
-       kick (0.13 to 0.14 FS on u1) within 1.7 FS, which sets the stable input range at +-0.66 FS
-       (make model-blocks, with the same block runs, was not rerun on the chopped design)
+       make model-blocks (the chopped design's block runs): the model clips int1 at its stop less the kick, 2.51 FS at
+       ss_cold (1.04 V less 42 mV), 2.64 at tt, 2.68 at ff_hot; int2 at 2.61-2.96 FS; make stable-range holds each
+       integrator's sampled peak plus its kick (0.13 to 0.14 FS on u1) within 1.7 FS, which sets the stable input
+       range at +-0.66 FS
    * - L1
      - With int1's layout key, the noise bench looked for capacitors between nets named exactly
        tp/bp and tn/bn, which the flat extracted netlist names xnet_tp and xnet_bp, so the noise
