@@ -72,7 +72,7 @@ the schematic unless it says extracted.
      - mod_test on transistors (tsel = 0, then a 1/11 FS tester level through 1 kohm); the logic
        takes tsel and restarts its window.
      - test_offset_mode and test_level_mode rows; the logic bench
-     - met: test_offset_mode 0 and test_level_mode 2.0e-4 at ss_cold in the sign-off run of 1f06527, and 0 / 1.6e-4 and 3.6e-4 / 5.2e-4 at tt / ff_hot by make test-mode, no glitch (the test-mode runs have since left CI for make test-mode, pending test-mode-ci); logic bench: a tsel change alone, after done and in the middle of a window, restarts the window (done falls on the third falling edge, counts 2234 as the bench's own), failures 0
+     - met by make test-mode at commit a090fd0: test_offset_mode 0 / 0 / 1.6e-4 and test_level_mode 3.6e-4 / 2.0e-4 / 5.2e-4 at tt / ss_cold / ff_hot, no glitch, no wrong decision (the same at ss_cold in the CI run of 1f06527; the test-mode runs have since left CI, pending test-mode-ci); logic bench: a tsel change alone, after done and in the middle of a window, restarts the window (done falls on the third falling edge, counts 2234 as the bench's own), failures 0
    * - R8
      - The count crossed from CLK to sclk unsynchronised.
      - high

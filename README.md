@@ -163,8 +163,8 @@ crossings (make crossings at commit b07b056: the twelve corners beyond the three
 row met at every corner except OTA1's headroom target, missed at all fifteen, ota1_input_range at
 sf_hot and ff_hot_low, and ota1_pm at ss_hot_bcs, 58.5 deg), the offset row's mismatch samples at
 the three corners with the comparator's offset (make mismatch), the model's stable input range at
-the three corners (make stable-range), the test mode at tt and ff_hot (make test-mode: both rows
-met, no glitch), the overload case at ss_cold (make overload: back to a clean 1/11 FS conversion
+the three corners (make stable-range), the test mode at tt, ss_cold and ff_hot (make test-mode at
+commit a090fd0: test_offset_mode at most 1.6e-4, test_level_mode at most 5.2e-4, no glitch), the overload case at ss_cold (make overload: back to a clean 1/11 FS conversion
 14 clocks after 64 clocks at 1.2 FS), and the switch on-resistance (DAC gate 3.79 kohm at vcm,
 1.08 V, ss_cold, against 5).
 

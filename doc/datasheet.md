@@ -131,7 +131,9 @@ The source column says whether a figure comes from the model, the schematic or t
 integrator. The noise figures are estimates from `.noise`, since ngspice has no periodic noise
 analysis: the density across C1 in phase 2, in band through the chopper and folded, plus the
 sampling network's 2kT/C. The test-mode rows are recorded by make test-mode at the three corners
-(the record of the test mode in doc/runs/).
+(the record of the test mode in doc/runs/, make test-mode at commit a090fd0: test_offset_mode 0 / 0 /
+1.6e-4 and test_level_mode 3.6e-4 / 2.0e-4 / 5.2e-4 at tt / ss_cold / ff_hot against 0.01, no wrong
+decision and no glitch).
 
 | row | limit | unit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
