@@ -152,7 +152,7 @@ def mismatch(config, folder):
              f"Written on commit {commit()}.", "",
              "| run | row | limit | unit | statistic | least | greatest | status | samples | sample range |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    details, unchopped, held_runs = [], [], set()
+    details, unchopped, held_runs, listed_figures = [], [], set(), set()
     for run in sorted(path for path in folder.iterdir() if path.is_dir()):
         found = judged(run, specs)
         if not found:
@@ -168,7 +168,12 @@ def mismatch(config, folder):
             count = f"{len(numbers)}" + (f" (**{missing} without a value**)" if missing else "")
             lines.append(f"| {run.name} | {spec['name']} | {limit(spec)} | {spec.get('unit', '')} | "
                          f"{worst} | {least} | {greatest} | {status} | {count} | {span} |")
-            details.append(f"- {run.name}, {spec['name']}: " + listed(values))
+            # rows that read the same figure share one list of samples
+            shared = ", ".join(other["name"] for other in specs
+                               if other["figure"] == spec["figure"] and other["name"] in found)
+            if (run.name, spec["figure"]) not in listed_figures:
+                listed_figures.add((run.name, spec["figure"]))
+                details.append(f"- {run.name}, {shared}: " + listed(values))
             if spec["figure"] == "offset.vos_mv" and run.name not in held_runs:
                 held_runs.add(run.name)
                 held = samples(run, "offset.vos_unchopped_mv")
