@@ -97,7 +97,7 @@ the schematic unless it says extracted.
      - medium
      - Each run within 8 core-minutes, measured at ss_cold.
      - the measured time of one modulator run, in the README
-     - not met: each 256-clock modulator run of the chopped design took 23.8 to 25.2 minutes beside the others in the sign-off run of 9917a0f (16.0 for mod_dc at ss_cold alone), against 8; the attempts are recorded in the note on the modulator run time (pending run-time)
+     - not met: each 256-clock modulator run of the chopped design took 21.6 to 22.4 minutes beside the others in the sign-off run of 4aded36 (16.0 for mod_dc at ss_cold alone), against 8; the attempts are recorded in the note on the modulator run time (pending run-time)
    * - T1
      - With sclk stopped between two test-mode readings, both synchroniser flops on the sclk side
        still hold 1 when done rises again, so the second reading shifts out stale or empty bits.
@@ -177,7 +177,7 @@ the schematic unless it says extracted.
      - Charge tolerance 1e-15 for the bulk of each run, with the clean-run check rerunning a
        flipped clock tightly; the test-mode rows at the two extreme corners, tt by a make target.
      - the CPU time that .ci/run prints
-     - met: .ci/run on a clean clone of 9917a0f took 195.3 CPU-minutes and 31.7 minutes on 8 cores, with six modulator runs (mod_tt, mod_dc at three corners) and the model's block runs; with the test-mode runs at ss_cold too (1f06527) it took 211.8 and 35.5, so they moved to make test-mode (pending test-mode-ci)
+     - met: .ci/run on a clean clone of 4aded36 took 183.7 CPU-minutes and 29.6 minutes on 8 cores, with six modulator runs (mod_tt, mod_dc at three corners) and the model's block runs; with the test-mode runs at ss_cold too (1f06527) it took 211.8 and 35.5, so they moved to make test-mode (pending test-mode-ci)
    * - L3
      - Splicing one clean rerun clock into a trajectory that went on from the wrong state leaves
        the glitch's error in the bits (0.00549 instead of 4.3e-5).
@@ -232,7 +232,7 @@ the schematic unless it says extracted.
      - medium
      - One chopped ss_cold run timed first; the pacer covers the chopper's gap at a 300 ps bound; eight modulator runs remain.
      - CPU time printed by .ci/run
-     - .ci/run on a clean clone: 211.8 CPU-minutes and 35.5 minutes with the test-mode runs at ss_cold (1f06527), over both budgets; 195.3 and 31.7 once they moved to make test-mode (9917a0f); one chopped mod_dc at ss_cold alone: 16.0 minutes for the conversion and about 2.5 for its block runs
+     - .ci/run on a clean clone: 211.8 CPU-minutes and 35.5 minutes with the test-mode runs at ss_cold (1f06527), over both budgets; 195.3 and 31.7 once they moved to make test-mode (9917a0f), and 183.7 and 29.6 in the run of 4aded36; one chopped mod_dc at ss_cold alone: 16.0 minutes for the conversion and about 2.5 for its block runs
    * - V1
      - The settle step overshoots by a quarter of the step and then creeps its last 0.8%.
      - medium
@@ -256,9 +256,9 @@ the schematic unless it says extracted.
      - medium
      - As K4: one transistor run at 1/11 FS a corner, and the model-moving fault on short runs.
      - CPU time printed by .ci/run
-     - as K5: 195.3 CPU-minutes and 31.7 minutes (9917a0f), from 241.9 and 64.2 with fourteen modulator runs (be0f73e); the model-moving fault became the stuck chopper divider, caught on chop_alternates
+     - as K5: 183.7 CPU-minutes and 29.6 minutes (4aded36), from 241.9 and 64.2 with fourteen modulator runs (be0f73e); the model-moving fault became the stuck chopper divider, caught on chop_alternates
 
-Results are from the sign-off run that .ci/run made on a clean clone of commit 9917a0f (2026-12-25), verdicts SIGNOFF PASS for int1 and ophrel, on the chopped design, unless the row names another run: the recorded runs (make crossings, make mismatch, make overload, make stable-range, make test-mode), the clean-clone run of 1f06527 for the test mode at ss_cold and the CI time with it, bench runs by signoff sim for K1's alternating part and V1, and the unchopped figures kept for comparison.
+Results are from the sign-off run that .ci/run made on a clean clone of commit 4aded36 (2026-12-25), verdicts SIGNOFF PASS for int1 and ophrel, on the chopped design, unless the row names another run: the recorded runs (make crossings, make mismatch, make overload, make stable-range, make test-mode), the clean-clone run of 1f06527 for the test mode at ss_cold and the CI time with it, bench runs by signoff sim for K1's alternating part and V1, and the unchopped figures kept for comparison.
 
 Checked and not taken: one reviewer of the plan expected the 40 mismatch samples of the offset
 row to run at every corner in CI. The sign-off command runs a row with samples at the typical

@@ -78,7 +78,7 @@ axis, joined by mirrored metal trunks on both sides.
 ## Results
 
 The figures of the table come from the `signoff run` of every configuration in signoff/ that
-`.ci/run` made on a clean clone of commit 9917a0f (2026-12-25, verdicts SIGNOFF PASS for int1 and
+`.ci/run` made on a clean clone of commit 4aded36 (2026-12-25, verdicts SIGNOFF PASS for int1 and
 SIGNOFF PASS for ophrel, 37 of 37 rows and 3 of 3 planted faults), on the chopped design at chop =
 1, and the table was printed from those runs' `spec/values.csv` by `doc/results_table.py`. Every
 row of the specification is met at every corner, the stretch rows sndr and noise included. What is
@@ -149,8 +149,8 @@ The glitches rows count what comes back under two such reruns. The test-mode row
 
 That run holds six 256-clock modulator runs: mod_tt at tt and mod_dc at three corners, each of
 the latter beside its block runs and the model, and the model bench's block runs at three corners.
-Each modulator run took 23 to 25 minutes beside the others, with no tight rerun, and the whole of
-`.ci/run` took 31.7 minutes on 8 cores and 195.3 CPU-minutes, against the 35 minutes and 200
+Each modulator run took 22 minutes beside the others, with no tight rerun, and the whole of
+`.ci/run` took 29.6 minutes on 8 cores and 183.7 CPU-minutes, against the 35 minutes and 200
 CPU-minutes of its budget (the same run with the two test-mode runs at ss_cold, on a clean clone of
 commit 1f06527, took 35.5 minutes and 211.8 CPU-minutes, which is why they left CI). The bulk of
 each run takes the default charge tolerance, with the step held to 100 ps across the CLK edges and

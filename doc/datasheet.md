@@ -124,7 +124,7 @@ chop_hold, u1 at +-1.7 FS) is in the table below.
 ## Performance
 
 Every row of the specification and of the project at every corner, from the sign-off run of CI on
-a clean clone of commit 9917a0f (2026-12-25, SIGNOFF PASS for int1 and ophrel), printed by
+a clean clone of commit 4aded36 (2026-12-25, SIGNOFF PASS for int1 and ophrel), printed by
 `doc/results_table.py` from that run's values, on the chopped design at chop = 1. The corners are
 tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
 The source column says whether a figure comes from the model, the schematic or the extracted first
